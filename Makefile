@@ -7,13 +7,24 @@ CORNER  ?= tt
 VIN     ?= 0.25
 PYTHON  ?= python3
 
-.PHONY: setup tables sim modulator test signoff check crossings
+.PHONY: setup restart tables sim modulator test signoff check crossings
+
+CC      ?= gcc
+RESTART  = build/restart/psp103_restart.osdi
 
 # ----------------------------------------------------------------------------
-# Set-up and sizing tables
+# Set-up, restart library and sizing tables
 # ----------------------------------------------------------------------------
-setup:
+setup: restart
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# The restart library that the whole-circuit benches load in place of the
+# kit's psp103.osdi (restart/restart.c, fenland/spice.py)
+restart: $(RESTART)
+
+$(RESTART): restart/restart.c
+	mkdir -p $(@D)
+	$(CC) -std=c11 -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ $< -ldl
 
 tables:
 	$(PYTHON) sizing/gmid.py
@@ -22,19 +33,19 @@ tables:
 # ----------------------------------------------------------------------------
 # One bench at one corner
 # ----------------------------------------------------------------------------
-sim:
+sim: restart
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-modulator:
+modulator: restart
 	signoff sim $(CONFIG) modulator --corner $(CORNER) --at vin_fs=$(VIN)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test:
+test: restart
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: restart
 	signoff run $(CONFIG)
 
 check: test signoff

@@ -173,41 +173,52 @@ in-band equivalent of the switched Cs1, whose thermal noise is the kT/C term
 added separately. The in-band OTA noise then reads 17.9 uVrms at tt, set by
 flicker noise.
 
-4.6 Time step too small in the whole-circuit transient
-------------------------------------------------------
-With reltol = 1e-3 the 576-cycle transient stopped at 34 us with a time step
-too small at the node between the input source resistor and a zero-volt
-ammeter. Nodes that touch only capacitors and gates (sampling plates behind
-open switches, the adder plates, the CMFB node) leave the matrix close to
-singular. The whole-circuit benches now set rshunt = 1e12, a conductance of
-1 pS from every node to ground that discharges even the 2 fF resonator plate
-only over milliseconds, and the modulator bench reads the power from the
-bench sources' own currents, with no ammeters.
+4.6 Stopped whole-circuit transients
+------------------------------------
+The 576-cycle transients of the whole modulator stopped with "timestep too
+small" at the input pin in nine of the eleven CI points. The pin is not the
+cause. The solution is NaN at every node, and inp is only the first free
+node that the convergence test reaches.
 
-The rshunt alone did not cure it. The same stop then came at 2.4 to 34 us
-with the input pin named, whose only load is 100 Ohm against the junctions
-of two switches, a time constant of a few picoseconds. With abstol = 1e-10
-and vntol = 1e-5 (currents here are microamperes and the smallest voltage
-that matters is 0.3 mV) the failing slow_hot run went through, at the same
-speed. Tightening reltol to 3e-4 also cured it but cost 1.5 times the run
-time.
+Cause. The chain starts with one Newton attempt that does not converge
+within ngspice's iteration limit, nearly always at a regenerative flip (the
+cross-coupled NOR core of the clock generator a few nanoseconds after a CLK
+edge, or the StrongARM and SR latch after CLK falls) taken with a step that
+had grown to tenths of a nanosecond. Its last iterate is tens to thousands of
+volts. ngspice then cuts the step by 8 and retries from that iterate, not
+from the last accepted point: its own MOS and diode models predict their
+voltages from stored states in a retry, but the OSDI devices (every sg13_lv
+MOS, through the kit's psp103.osdi) evaluate at the failed iterate, and so
+do the linear capacitors, which load before them. The retry gives NaN, every
+smaller step does too, and the run stops at the minimum step. One Newton
+failure therefore ends a run.
 
-The tolerances did not cure it either: in the first full run four of the
-eleven transients stopped between 3.8 and 36 us, always 3.5 to 5.6 ns after
-the rising edge of CLK, as insw closes onto Cs1, and always naming the input
-pin. The pin was an ideal source behind 100 Ohm loaded only by switch
-junctions, a node of a few picoseconds. The benches now put 1 pF of pad and
-board capacitance at each input pin, as a real source has. The three
-failing cases then ran through 12 us, faster than before.
+What did not cure it, because each only moved the moment of the first
+failure: rshunt = 1e12; abstol = 1e-10 with vntol = 1e-5; reltol = 3e-4;
+1 pF at each input pin; backward Euler (gear, maxord = 1), which was also
+too slow for CI. The benches keep rshunt, the tolerances and the pin
+capacitance, which are sound for their own reasons (a near-singular matrix
+at floating plates, currents of microamperes, a real pad).
 
-Nor did the pin capacitance: in the next full run eight of the eleven
-transients stopped again, one of them (slow_hot, +0.5 FS) at the same
-instant to six digits as without it, so the stop is deterministic but moves
-with other changes to the deck. Tighter reltol (3e-4) stopped even earlier
-in one case. The stops come 3.5 to 5.6 ns after the rising edge of CLK, as a
-switch closes onto a plate that floated through the non-overlap. Backward
-Euler (gear, maxord = 1) was tried next. It still stopped in four of eleven
-runs, and the others had not finished after 51 minutes, which would put CI
-past its limit, so it was dropped. Not fixed. The stopped points stand in signoff/pending, and
-the cause is still to be found (the switch models next to a floating plate,
-or the stiff input pin).
+Fix. A restart library (restart/restart.c, built by `make restart`) that the
+whole-circuit benches load with `osdi` in place of the kit's psp103.osdi.
+It opens the kit's library unchanged and wraps two entries of its
+descriptor: at the first evaluation of each attempt it keeps the accepted
+solution when time has moved forward and writes it back when time has gone
+back, and after the last load of iteration 101, the iteration after which
+ngspice 45 gives up on a time step, it writes the accepted solution back so
+that the capacitors too start the retry from it. The model equations are not
+touched. ngspice 45's limit is 100 iterations whatever itl4 says: with
+itl4 = 20, and with itl1 = 30, attempts still ran to 35 and 42 iterations
+and gave up at 101 (tt, -0.5 FS, first 0.6 us, run here with the library's
+debug output). Restoring only after iteration 101 leaves every attempt that
+converges untouched.
+
+The modulator and startup benches are command benches that fill a plain deck
+(benches/modulator_deck.sp, benches/startup_deck.sp), write their own
+.spiceinit with the library, and print its restore counts. tests/test_restart.py
+runs a short inverter transient with and without the library (bit-identical
+output) and the modulator at tt, -0.5 FS for 12 cycles: on the kit's library
+it stops at 1.26 us, and with the restart library it completes. Run by hand
+with signoff's tt header on 23 December 2026, that case needed 2 restores
+after iteration 101 and 591 after rejected steps.

@@ -124,6 +124,37 @@ fixed in the design.
        bench, every corner), and tests/test_bitstream.py, whose record
        would read a different mean if sampled on the falling edge.
 
+The review of the first cut gave the findings F1 to F8, and the review of
+the changed plan G1 to G5. F1 is fixed below. F2 to F8 and G1 to G5 are not
+yet taken up: they belong to the work on corners and mismatch, and the rows
+they touch stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Every long transient of the whole circuit stopped with "timestep too
+       small" at the input pin (tt, -0.5 FS at 1.26 us). One Newton failure
+       at a regenerative flip is retried from the failed iterate by the OSDI
+       MOS devices and the capacitors, which gives NaN.
+     - serious
+     - The restart library restart/restart.c around the kit's psp103.osdi,
+       built by `make restart` (also in .ci/run through `make check`) and
+       loaded by the modulator and startup benches, now command benches
+       that write their own .spiceinit (design notes, "Stopped
+       whole-circuit transients").
+     - tests/test_restart.py: a short inverter transient is bit-identical
+       with and without the library, and the modulator at tt, -0.5 FS for
+       12 cycles stops at 1.26 us without it and completes with it. The
+       modulator and startup rows in `signoff run`, whose logs print the
+       restore counts (section 4).
+
 2. Runs for R1
 ==============
 

@@ -1,12 +1,15 @@
 fenland-delta power-up
 * ============================================================================
-* startup.sp  power-up of the whole modulator from zero
+* startup_deck.sp  power-up of the whole modulator from zero
 * ============================================================================
-* Every node starts at zero (uic) and the supply, references, VCM and IBIAS
-* ramp up together in 2 us, with the input at 0 FS. startup_post.py reads
-* startup.txt.
+* A plain deck that benches/startup.py fills (its dollar fields) and runs with
+* the restart library. Every node starts at zero (uic) and the supply,
+* references, VCM and IBIAS ramp up together in 2 us, with the input at 0 FS
+* and the clock running from the start.
 
-.include cells/modulator.sp
+.include ${header}
+.include ${netlist}
+.include ${root}/cells/modulator.sp
 .param period = {1/6e6}
 .param ramp   = 2u
 .param stop   = 25u
@@ -41,12 +44,11 @@ cbs  bs 0 50f
 
 xdut vdd_s 0 inp inn refp refn vcm ibias clk bs modulator
 
-.tran 2n {stop} uic
-
 .control
 set num_threads=1
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bs) v(clk)
-run
-wrdata startup.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bs) v(clk)
+tran 2n 25u uic
+wrdata ${data} v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bs) v(clk)
+quit
 .endc
 .end

@@ -1,0 +1,161 @@
+# ============================================================================
+# test_restart.py  the restart library around the kit's psp103.osdi
+# ============================================================================
+"""The restart library (restart/restart.c) and its use by the benches.
+
+- A short inverter transient is bit-identical with and without the library.
+- The short modulator run at tt, -0.5 FS, 12 cycles (2 us), which stops with
+  'timestep too small' at 1.26 us on the kit's own psp103.osdi, completes
+  with the library, which restores at least once at the end of iteration 101.
+- The library stops loudly without the kit's path, and the log checks fail
+  on a stopped transient or missing counts.
+
+These tests need ngspice, the kit under $PDK_ROOT and `make restart`; any of
+them missing fails the test.
+"""
+
+import os
+import pathlib
+import string
+import subprocess
+import sys
+
+import pytest
+
+from fenland import spice
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = pathlib.Path(__file__).parent / "cases"
+LEAVES = ["bias", "clockgen", "insw", "ota1", "ota2", "comparator", "dacdrv"]
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    return root
+
+
+def tt_header(folder):
+    """A header of the tt corner, as signoff writes one for a command bench."""
+    models = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f".lib {models}/cornerMOSlv.lib mos_tt",
+             f".lib {models}/cornerMOShv.lib mos_tt",
+             f".lib {models}/cornerRES.lib res_typ",
+             f".lib {models}/cornerCAP.lib cap_typ",
+             f".lib {models}/cornerHBT.lib hbt_typ",
+             f".lib {models}/cornerDIO.lib dio_tt",
+             f".include {models}/sg13g2_bondpad.lib",
+             ".option seed=1 method=gear reltol=1e-4",
+             ".temp 27",
+             ".param vdd=1.2"]
+    path = folder / "header.spice"
+    path.write_text("* tt\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def leaf_netlist(folder):
+    """The leaf cells of the schematic in one netlist."""
+    path = folder / "cells.spice"
+    path.write_text("".join((ROOT / "cells" / f"{cell}.sp").read_text() + "\n"
+                            for cell in LEAVES))
+    return path
+
+
+def run_inverter(folder, restart):
+    folder.mkdir()
+    header = tt_header(folder)
+    text = string.Template((CASES / "inverter.sp").read_text()).substitute(pdk=pdk_root())
+    (folder / "inverter.sp").write_text(text)
+    environment = spice.write_spiceinit(folder, header, restart=restart)
+    counts = spice.run(folder, "inverter.sp", environment, restart=restart)
+    return (folder / "inverter.txt").read_bytes(), counts
+
+
+def test_inverter_bit_identical(tmp_path):
+    kit, none = run_inverter(tmp_path / "kit", restart=False)
+    wrapped, counts = run_inverter(tmp_path / "restart", restart=True)
+    assert none is None
+    assert counts["attempts"] > 1000
+    assert counts["rejected"] == 0 and counts["iteration"] == 0
+    assert len(kit) > 100_000
+    assert kit == wrapped
+
+
+def run_modulator(folder, *options):
+    folder.mkdir()
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tt_header(folder)),
+                       SIGNOFF_NETLIST=str(leaf_netlist(folder)),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2", SIGNOFF_VIN_FS="-0.5")
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "modulator.py"),
+                           "--cycles", "12", *options], env=environment, cwd=ROOT,
+                          capture_output=True, text=True, timeout=1200)
+
+
+def figures(output):
+    pairs = (line.split(" = ") for line in output.splitlines() if " = " in line)
+    return {name: float(value) for name, value in pairs}
+
+
+def test_short_modulator_stops_without_library(tmp_path):
+    result = run_modulator(tmp_path / "kit", "--kit")
+    assert result.returncode != 0
+    assert "the transient stopped" in result.stderr
+    log = (tmp_path / "kit" / "ngspice.log").read_text()
+    assert "Timestep too small; time = 1.26" in log
+
+
+def test_short_modulator_completes_with_library(tmp_path):
+    result = run_modulator(tmp_path / "restart")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["stop_us"] == pytest.approx(0.01 + 12 / 6, abs=1e-3)
+    assert values["restored_iteration"] >= 1
+    assert values["restored_rejected"] >= 1
+
+
+def test_library_needs_the_kit_path(tmp_path):
+    header = tt_header(tmp_path)
+    environment = spice.write_spiceinit(tmp_path, header)
+    del environment["FENLAND_KIT_OSDI"]
+    text = string.Template((CASES / "inverter.sp").read_text()).substitute(pdk=pdk_root())
+    (tmp_path / "inverter.sp").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.run(tmp_path, "inverter.sp", environment)
+    assert "FENLAND_KIT_OSDI" in (tmp_path / "ngspice.log").read_text()
+
+
+def test_library_refuses_another_model(tmp_path):
+    header = tt_header(tmp_path)
+    environment = spice.write_spiceinit(tmp_path, header)
+    environment["FENLAND_KIT_OSDI"] = environment["FENLAND_KIT_OSDI"].replace(
+        "psp103.osdi", "r3_cmc.osdi")
+    text = string.Template((CASES / "inverter.sp").read_text()).substitute(pdk=pdk_root())
+    (tmp_path / "inverter.sp").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.run(tmp_path, "inverter.sp", environment)
+    assert "not PSP103VA" in (tmp_path / "ngspice.log").read_text()
+
+
+COUNTS = ("restart: 3110 attempts, 591 restored after a rejected step, "
+          "2 restored at the end of iteration 101 or later\n")
+
+
+def test_log_counts_read():
+    assert spice.check_log("ngspice-45 done\n" + COUNTS) == {
+        "attempts": 3110, "rejected": 591, "iteration": 2, "from_iteration": 101}
+
+
+@pytest.mark.parametrize("log", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.26361e-06\n" + COUNTS,
+    "tran simulation(s) aborted\n" + COUNTS,
+    "Warning: Transient op failed\n" + COUNTS,
+    "ngspice-45 done\n",
+    "ngspice-45 done\nrestart: 3110 attempts, garbled\n",
+])
+def test_log_stopped_or_without_counts_fails(log):
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(log)
+
+
+def test_log_without_library_needs_no_counts():
+    assert spice.check_log("ngspice-45 done\n", restart=False) is None
