@@ -221,3 +221,113 @@ benches and the passives-against-transistors crossings have not been run.
      - 1,216
      - 2,079
      - 374
+
+4. Whole-circuit runs with the restart library
+==============================================
+
+The eleven modulator points and the four startup points of the sign-off run
+of .ci/run in a clean clone of commit 7eaf452 (23 December 2026, schematic),
+with the restart library loaded, all completed. The restore counts are those
+that each ngspice log ends with: steps whose retry started from the kept
+accepted point, and attempts that gave up after iteration 101 and had the
+accepted point written back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input (FS)
+     - Mean
+     - Error (% FS)
+     - Power (mW)
+     - Restored after a rejected step
+     - Restored after iteration 101
+   * - tt
+     - -0.5
+     - -0.500000
+     - 0.0000
+     - 0.24027
+     - 31,835
+     - 19
+   * - tt
+     - -0.25
+     - -0.250000
+     - 0.0000
+     - 0.25315
+     - 30,935
+     - 9
+   * - tt
+     - 0
+     - 0.000000
+     - 0.0000
+     - 0.25742
+     - 30,836
+     - 10
+   * - tt
+     - 0.25
+     - 0.250000
+     - 0.0000
+     - 0.25303
+     - 31,177
+     - 5
+   * - tt
+     - 0.5
+     - 0.500000
+     - 0.0000
+     - 0.24026
+     - 31,812
+     - 7
+   * - slow_cold
+     - -0.5
+     - -0.503906
+     - 0.3906
+     - 0.19489
+     - 29,993
+     - 7
+   * - slow_cold
+     - 0.5
+     - 0.503906
+     - 0.3906
+     - 0.19495
+     - 30,119
+     - 7
+   * - slow_hot
+     - -0.5
+     - -0.492188
+     - 0.7812
+     - 0.21776
+     - 29,920
+     - 38
+   * - slow_hot
+     - 0.5
+     - 0.492188
+     - 0.7812
+     - 0.21782
+     - 29,598
+     - 48
+   * - fast_hot
+     - -0.5
+     - -0.500000
+     - 0.0000
+     - 0.33066
+     - 28,013
+     - 19
+   * - fast_hot
+     - 0.5
+     - 0.500000
+     - 0.0000
+     - 0.33085
+     - 27,628
+     - 11
+
+function_typical, dc_tracking and power are met. The smallest margin is
+dc_tracking at slow_hot, 0.78% FS against 1%. The same tt, +0.25 FS point
+run alone by `signoff sim` earlier that day gave the same bits and the same
+restore counts.
+
+The startup transients completed at every corner with 1 to 9 restores after
+iteration 101. At tt the common modes hold from 3.68 us and BS toggles at
+3.93 us, against 20 us. At the other corners the run gives no figure,
+because a common mode ends outside the 30 mV band: x2 at 41 mV (slow_cold)
+and 36 mV (slow_hot) below VCM, x1 at 105 mV (fast_hot) above it, as F5 found.
+That row stays in signoff/pending for the CMFB work.

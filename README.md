@@ -54,33 +54,38 @@ is captured on the rising edge.
 ## 3. Results
 
 Every figure below comes from the schematic (every leaf block as
-transistors, parents with estimated wire loads), from the sign-off runs
-`signoff run signoff/modulator.toml` in clean clones on 23 December 2026
-(the modulator, startup and settling rows from the run on the bench settings
-now committed, the others from `signoff sim` runs of the committed benches),
-unless the row names another run. The worst corner is
-given with the limit. Rows not met stand in signoff/pending.
+transistors, parents with estimated wire loads), from the sign-off run
+`signoff run signoff/modulator.toml` of .ci/run in a clean clone of commit
+7eaf452 with an empty HOME on 23 December 2026 (SIGNOFF OPEN), unless the
+row names another run. The worst corner is given with the limit. Rows not
+met stand in signoff/pending.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_typical, DC transfer at five inputs (% FS) | 1 | 0 at +0.25 FS, in an earlier `signoff sim` run without the pin capacitance | tt | open: all five transients stop early |
-| dc_tracking (% FS) | 1 | no figure at tt, slow_cold and slow_hot | | open: six of eight transients stop early |
-| power (mW) | 0.7 | 0.253 at +0.25 FS (same earlier run) | tt | open: -0.5 and +0.5 FS give no figure |
-| startup (us) | 20 | tt transient stops; common mode off by 103 mV at fast_hot | fast_hot | open |
-| noise, .noise estimate (uVrms) | 12 | 23.7 | slow_hot | open |
-| settling (ns) | 70 | 77.4 | slow_cold | open |
-| slew_ratio_ota1 | 4 | 2.64 | slow_hot | open |
-| slew_ratio_ota2 | 4 | 2.68 | slow_hot | open |
-| slew_ratio_mismatch, 8 samples | 4 | 4.22 | tt | met |
-| gain_ota1 (dB) | 46 | 52.4 | fast_hot | met |
-| pm_ota1 (deg) | 55 | 56.4 | tt, PH1 | met |
-| cm_pm_ota1 (deg) | 55 | 101.9 | tt, PH2 | met |
-| gain_ota2 (dB) | 46 | 49.5 | slow_hot | met |
-| pm_ota2 (deg) | 55 | 60.3 | tt, PH1 | met |
-| cm_pm_ota2 (deg) | 55 | 102.5 | tt, PH2 | met |
-| bs_after_clk_fall, project row (ns) | 0 | 0.98 | fast_hot | met |
-| bs_capture_margin, project row (ns) | 40 | 80.8 | slow_cold | met |
+| function_typical, DC transfer at five inputs (% FS) | 1 | 0.0000 at all five inputs | tt | met |
+| dc_tracking (% FS) | 1 | 0.7812 | slow_hot, -0.5 and +0.5 FS | met |
+| power (mW) | 0.7 | 0.24027 (0.25742 at 0 FS, in the function_typical runs) | tt, -0.5 FS | met |
+| startup (us) | 20 | 3.928 at tt; no figure at the other corners: a common mode ends 36 to 105 mV from VCM | slow_cold, slow_hot, fast_hot | open |
+| noise, .noise estimate (uVrms) | 12 | 23.689 | slow_hot | open |
+| settling (ns) | 70 | 77.362 | slow_cold, edge = 1 | open |
+| slew_ratio_ota1 | 4 | 2.6399 | slow_hot | open |
+| slew_ratio_ota2 | 4 | 2.6772 | slow_hot | open |
+| slew_ratio_mismatch, 8 samples | 4 | 4.2189 | tt, sample 8 | met |
+| gain_ota1 (dB) | 46 | 52.373 | fast_hot, PH1 | met |
+| pm_ota1 (deg) | 55 | 56.385 | tt, PH1 | met |
+| cm_pm_ota1 (deg) | 55 | 101.91 | tt, PH2 | met |
+| gain_ota2 (dB) | 46 | 49.53 | slow_hot, PH1 | met |
+| pm_ota2 (deg) | 55 | 60.256 | tt, PH1 | met |
+| cm_pm_ota2 (deg) | 55 | 102.51 | tt, PH2 | met |
+| bs_after_clk_fall, project row (ns) | 0 | 0.9841 | fast_hot | met |
+| bs_capture_margin, project row (ns) | 40 | 80.781 | slow_cold | met |
 | sndr, sndr_stretch, model_agreement | 80 dB, 86 dB, 0.5% FS | not built | | open: the model is later work |
+
+The eleven whole-modulator points of that run, with the restart library's
+restore counts, are listed in doc/design_review.rst (section 4). At
+slow_hot the bit-stream mean is 0.492188 against 0.5, two bits of 512 away
+from the exact answer that the ideal loop gives there (the architecture's
+Design review, section 7).
 
 The noise figure is a .noise estimate of ota1 referred to its own
 differential input, plus kT/C of Cs1 at the corner's temperature. The
@@ -91,8 +96,9 @@ doc/design_notes.rst.
 ## 4. Set-up and use
 
 On a fresh machine with ngspice, the IHP SG13G2 kit under $PDK_ROOT and
-`signoff` installed, these two commands set the project up and run the
-modulator at tt on one DC input (0.25 FS), then run the tests:
+`signoff` installed, these two commands set the project up (Python packages
+and the restart library) and run the modulator at tt on one DC input
+(0.25 FS), then run the tests:
 
     make setup modulator VIN=0.25
     make test
@@ -110,24 +116,42 @@ crossings of benches/crossings.toml.
 
 ## 5. Run time
 
-One 576-cycle modulator transient at tt (+0.25 FS) took 37.7 minutes on one
-thread while other simulations shared the eight cores. It was not timed
-alone. The modulator bench has `minutes = 90`. In the last whole sign-off
-run on these bench settings, eight of the eleven transients stopped early
-within 20 minutes, a ninth (tt, -0.25 FS) later, and the two at fast_hot
-were still running after 32 minutes. The whole .ci/run of commit 78d432a's predecessor in a clean clone with an
-empty HOME took under 60 minutes on eight cores (started 01:29, ended by
-02:28) and ended SIGNOFF OPEN. CI takes about that long, above the 30-minute aim and inside the 120-minute
-limit. A machine with fewer cores takes proportionally longer.
+One 576-cycle modulator transient at tt (+0.25 FS) took 924 s (15.4
+minutes) in `signoff sim signoff/modulator.toml modulator --corner tt --at
+vin_fs=0.25` on one thread, on 23 December 2026; three single-thread startup
+runs and the pytest tests ran beside it for about 5 of those minutes, on
+other cores of the eight. The modulator bench has `minutes = 45`, about
+three times that, and the startup bench (25 us of power-up, 3.8 minutes at
+tt) has `minutes = 30`. The whole .ci/run of commit 7eaf452 in a
+clean clone with an empty HOME took 2,082 s (34.7 minutes) on eight cores
+and ended SIGNOFF OPEN with exit 0; its sign-off part took 2,041 s, in which
+the eleven modulator transients ran in two waves of 16.4 to 18.0 minutes
+each (eight, then three beside the four startup runs and the block
+benches). That is above the 30-minute aim and inside the 120-minute limit. A
+machine with fewer cores takes proportionally longer.
 
 The whole-circuit benches start every node at zero and ramp the supply and
 sources in 0.5 us (2 us in the startup bench), because the operating point
 of the switched-capacitor circuit does not converge. They run with
-reltol = 1e-3 and a time step of at most 2 ns,. Each input pin carries 1 pF of pad and board
-capacitance beside its 100 Ohm source.
+reltol = 1e-3 and a time step of at most 2 ns. Each input pin carries 1 pF
+of pad and board capacitance beside its 100 Ohm source.
+
+These two benches are command benches (benches/modulator.py and
+benches/startup.py) that fill a plain deck (benches/modulator_deck.sp,
+benches/startup_deck.sp) and run it with a restart library in place of the
+kit's psp103.osdi. Without it, ngspice retries a rejected time step of the
+OSDI MOS devices from the failed Newton iterate, which gives NaN, so the
+first Newton failure at a regenerative flip ended the run. The library,
+restart/restart.c, opens the kit's library unchanged and restores the last
+accepted point for the retry; `make restart` builds it, and every target
+that simulates builds it first. Each whole-circuit log ends with the
+library's restore counts, which the benches print as restored_rejected and
+restored_iteration. The design notes ("Stopped whole-circuit transients")
+give the cause and the fix.
 
 ## 6. Packages
 
-The tests need numpy and pytest from PyPI (requirements.txt). ngspice 45,
-the IHP SG13G2 kit and `signoff` must already be installed; .ci/run checks
-for them and installs the rest.
+The tests need numpy and pytest from PyPI (requirements.txt), and the
+restart library needs gcc and the C library headers (Debian's gcc and
+libc6-dev). ngspice 45, the IHP SG13G2 kit and `signoff` must already be
+installed; .ci/run checks for them and installs the rest.
