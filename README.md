@@ -84,8 +84,8 @@ met stand in signoff/pending.
 The eleven whole-modulator points of that run, with the restart library's
 restore counts, are listed in doc/design_review.rst (section 4). At
 slow_hot the bit-stream mean is 0.492188 against 0.5, two bits of 512 away
-from the exact answer that the ideal loop gives there (the architecture's
-Design review, section 7).
+from the exact answer that the ideal loop gives there ("Design review of
+the architecture", section 7).
 
 The noise figure is a .noise estimate of ota1 referred to its own
 differential input, plus kT/C of Cs1 at the corner's temperature. The
