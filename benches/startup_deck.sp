@@ -5,14 +5,14 @@ fenland-delta power-up
 * A plain deck that benches/startup.py fills (its dollar fields) and runs with
 * the restart library. Every node starts at zero (uic) and the supply,
 * references, VCM and IBIAS ramp up together in 2 us, with the input at 0 FS
-* and the clock running from the start.
+* and the clock running from the start; 25 us in all (the tran line in the
+* control block, where ngspice evaluates no {param}).
 
 .include ${header}
 .include ${netlist}
 .include ${root}/cells/modulator.sp
 .param period = {1/6e6}
 .param ramp   = 2u
-.param stop   = 25u
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
 
 * supply and bench sources ramping with it

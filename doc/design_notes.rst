@@ -212,7 +212,9 @@ touched. ngspice 45's limit is 100 iterations whatever itl4 says: with
 itl4 = 20, and with itl1 = 30, attempts still ran to 35 and 42 iterations
 and gave up at 101 (tt, -0.5 FS, first 0.6 us, run here with the library's
 debug output). Restoring only after iteration 101 leaves every attempt that
-converges untouched.
+converges untouched. A first cut restored from iteration 11, taking itl4 = 10
+as the limit; it broke every attempt that needed 11 to 100 iterations, which
+then all gave up at 101, and was changed to 101 before any bench used it.
 
 The modulator and startup benches are command benches that fill a plain deck
 (benches/modulator_deck.sp, benches/startup_deck.sp), write their own

@@ -24,7 +24,8 @@
  * a run with no rejected step is bit-identical with and without the library.
  *
  * setup_model is wrapped only to pass ngspice's log callback on to the kit's
- * library. The counts of restores are printed to stderr at exit. The state
+ * library. The counts of restores are printed to stderr at exit, and with
+ * $FENLAND_RESTART_DEBUG set each rejected attempt is printed too. The state
  * below is shared by all instances, so ngspice must run on one thread
  * (set num_threads=1, as every deck of the project does).
  */
