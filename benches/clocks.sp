@@ -66,11 +66,28 @@ RBLN   cs_n  0  1G
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
+* The NOR core starts in its CLK-low state. Without the hint the operating
+* point fails at slow_cold and ngspice falls back to a transient one.
+.nodeset v(xclk.core1)=0 v(xclk.core2)={vdd}
+
 .control
 set num_threads=1
+
+* every internal node of the generator, the outputs follow below
+set clock_nodes = ( clk_bar clk_buf core1_stack core1 core2_stack core2
++ hold1_in hold1_ramp hold1_square hold1 hold2_in hold2_ramp hold2_square hold2
++ early1_pass early1_bar ph1e_drive ph1eb_drive
++ late1_in late1_ramp late1_square late1_held late1_stack late1_bar
++ late1 late1_pass ph1_drive ph1b_drive
++ early2_pass early2_bar ph2e_drive ph2eb_drive
++ late2_in late2_ramp late2_square late2_held late2_stack late2_bar
++ late2 late2_pass ph2_drive ph2b_drive )
 save v(vdd) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(ckc)
 +    v(rppb) v(rnp) v(rpnb) v(rnn) v(refp) v(refn) v(clk)
 +    i(vdd) i(vdddac) i(vddcmp) v(bs)
+foreach node $clock_nodes
+  save v(xclk.$node)
+end
 tran 0.1n 840n
 
 let half = vecmax(v(vdd))/2
@@ -136,6 +153,18 @@ meas tran ph1_rise trig v(ph1) val=$&low rise=1 td=499n targ v(ph1) val=$&high r
 meas tran ph1_fall trig v(ph1) val=$&high fall=1 td=582n targ v(ph1) val=$&low fall=1 td=582n
 let edge_ns = 1e9*(ph1_rise+ph1_fall+abs(ph1_rise-ph1_fall))/2
 
+* 10 to 90% edges of the delayed inputs of the NOR gates, both directions
+meas tran hold1_rise  trig v(xclk.hold1) val=$&low rise=1 td=499n targ v(xclk.hold1) val=$&high rise=1 td=499n
+meas tran hold1_fall  trig v(xclk.hold1) val=$&high fall=1 td=499n targ v(xclk.hold1) val=$&low fall=1 td=499n
+meas tran hold2_rise  trig v(xclk.hold2) val=$&low rise=1 td=499n targ v(xclk.hold2) val=$&high rise=1 td=499n
+meas tran hold2_fall  trig v(xclk.hold2) val=$&high fall=1 td=499n targ v(xclk.hold2) val=$&low fall=1 td=499n
+meas tran held1_rise  trig v(xclk.late1_held) val=$&low rise=1 td=499n targ v(xclk.late1_held) val=$&high rise=1 td=499n
+meas tran held1_fall  trig v(xclk.late1_held) val=$&high fall=1 td=499n targ v(xclk.late1_held) val=$&low fall=1 td=499n
+meas tran held2_rise  trig v(xclk.late2_held) val=$&low rise=1 td=499n targ v(xclk.late2_held) val=$&high rise=1 td=499n
+meas tran held2_fall  trig v(xclk.late2_held) val=$&high fall=1 td=499n targ v(xclk.late2_held) val=$&low fall=1 td=499n
+compose nor_edges values $&hold1_rise $&hold1_fall $&hold2_rise $&hold2_fall $&held1_rise $&held1_fall $&held2_rise $&held2_fall
+let nor_edge_ns = 1e9*vecmax(nor_edges)
+
 * CKC rises after PH1E falls and falls after PH1E rises
 let ckc_rise_ns = 1e9*(b_ckc-b_ph1e)
 let ckc_fall_ns = 1e9*(a_ckc-a_ph1e)
@@ -165,10 +194,46 @@ meas tran bs_edge  when v(bs)=$&half cross=1 td=505n
 let bs_delay_ns = 1e9*(bs_edge-clk_fall)
 let bs_margin_ns = 1e9*(clk_rise-bs_edge)
 
+* lowest and highest voltage of any generator node over the whole run
+* A node that can't be read leaves the count short, and the figures are then
+* removed so that the rows fail.
+let clock_node_min_v = vecmin(v(ph1))
+let clock_node_max_v = vecmax(v(ph1))
+let nodes_read = 1
+let nodes_listed = $#clock_nodes+9
+foreach node $clock_nodes
+  unlet node_v
+  let node_v = v(xclk.$node)
+  let nodes_read = nodes_read+length(node_v)/length(node_v)
+  if vecmin(node_v) < clock_node_min_v
+    let clock_node_min_v = vecmin(node_v)
+  end
+  if vecmax(node_v) > clock_node_max_v
+    let clock_node_max_v = vecmax(node_v)
+  end
+end
+foreach node ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ckc
+  unlet node_v
+  let node_v = v($node)
+  let nodes_read = nodes_read+length(node_v)/length(node_v)
+  if vecmin(node_v) < clock_node_min_v
+    let clock_node_min_v = vecmin(node_v)
+  end
+  if vecmax(node_v) > clock_node_max_v
+    let clock_node_max_v = vecmax(node_v)
+  end
+end
+let clock_node_over_vdd_v = clock_node_max_v-vecmax(v(vdd))
+if nodes_read <> nodes_listed
+  echo "error: $&nodes_read of $&nodes_listed clock generator nodes read"
+  unlet clock_node_min_v clock_node_max_v clock_node_over_vdd_v
+end
+
 print bs_delay_ns bs_margin_ns
 print nonoverlap_ns nonoverlap_max_ns early_late_ns early_late_max_ns skew_ns
-print edge_ns ckc_rise_ns ckc_fall_ns dac_overlap_v
+print edge_ns nor_edge_ns ckc_rise_ns ckc_fall_ns dac_overlap_v
 print supply_ua clockgen_ua dacdrv_ua comparator_ua
+print clock_node_min_v clock_node_max_v clock_node_over_vdd_v
 .endc
 
 .end

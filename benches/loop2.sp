@@ -2,7 +2,6 @@ loop2: differential and common-mode loop gain of ota2 in the second integrator
 * ============================================================================
 * loop2.sp  ota2 loop gains in its integrator network
 * ============================================================================
-* switch and capacitor sizes as in the integrator parents
 .include cells/integrator1.sp
 .include cells/integrator2.sp
 .include cells/adder.sp
@@ -19,18 +18,12 @@ vdd    vdd    0      {vdd}
 ibias  vdd    ibias  10u
 ribias vdd    ibias  10meg
 vcm    vcm    0      0.54
-vrefp  refps  0      0.79
-rrefp  refps  refp   50
-crefp  refp   0      200p
-vrefn  refns  0      0.29
-rrefn  refns  refn   50
-crefn  refn   0      200p
 vinp   inps   0      0.54
 rinp   inps   inp    100
 vinn   inns   0      0.54
 rinn   inns   inn    100
 
-* phases held static
+* phases held static, early phases with their late ones
 vphs   phs    0      {phase}
 vph1   ph1s   0      {ph1v}
 rph1   ph1s   ph1    50
@@ -52,10 +45,15 @@ vtn    gn     nn     dc 0 ac 0
 itp    0      gp     dc 0 ac 0
 itn    0      gn     dc 0 ac 0
 
-* DC paths, open above a few hertz. The CMFB node is held where the
-* switched-capacitor CMFB settles (VBC plus the output common-mode error).
-lgp    np     vcmi   1e12
-lgn    nn     vcmi   1e12
+* ----------------------------------------------------------------------------
+* DC loops, open above a few hertz
+* ----------------------------------------------------------------------------
+* Each gate follows the output on the far side of its Cf2, shifted by
+* VCMI - VCM. The CMFB node sits where the switched-capacitor CMFB settles.
+bhp    hp     0      v = v(outn) + v(vcmi) - v(vcm)
+bhn    hn     0      v = v(outp) + v(vcmi) - v(vcm)
+lgp    np     hp     1e12
+lgn    nn     hn     1e12
 bcm    cmref  0      v = v(xota.vbc) + 0.5 * (v(outp) + v(outn)) - v(vcm)
 lcm    cmfb   cmref  1e12
 
@@ -71,98 +69,158 @@ ron    ona    ocs    1e15
 voc    ocs    0      dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Second integrator network, P side (N side mirrored)
+* Network halves from the parents' sizes
 * ----------------------------------------------------------------------------
-.subckt side vdd x out xo vcm vcmi ph1 ph1b ph2 ph2b
-xcf    x      xo     cap_cmim w={cf2_w} l={cf2_l}
-xcs    csr    csl    cap_cmim w={cs2_w} l={cs2_l}
-xmvg   x      ph2    csr    0    sg13_lv_nmos w={sw_vg2_w} l={sw_vg2_l} ng=1 as={sw_vg2_w*0.34u} ad={sw_vg2_w*0.34u} ps={2*(sw_vg2_w+0.34u)} pd={2*(sw_vg2_w+0.34u)}
-xmbp   csr    ph1    vcmi   0    sg13_lv_nmos w={sw_bp2_w} l={sw_bp2_l} ng=1 as={sw_bp2_w*0.34u} ad={sw_bp2_w*0.34u} ps={2*(sw_bp2_w+0.34u)} pd={2*(sw_bp2_w+0.34u)}
-* Cs2 left plate: x1 (held at VCM here) in PH1, VCM in PH2
-xmxn   csl    ph1    vcm    0    sg13_lv_nmos w={tg_x1_wn} l={tg_x1_l} ng=1 as={tg_x1_wn*0.34u} ad={tg_x1_wn*0.34u} ps={2*(tg_x1_wn+0.34u)} pd={2*(tg_x1_wn+0.34u)}
-xmxp   csl    ph1b   vcm    vdd  sg13_lv_pmos w={tg_x1_wp} l={tg_x1_l} ng=1 as={tg_x1_wp*0.34u} ad={tg_x1_wp*0.34u} ps={2*(tg_x1_wp+0.34u)} pd={2*(tg_x1_wp+0.34u)}
-xmvn   csl    ph2    vcm    0    sg13_lv_nmos w={tg_vcm_wn} l={tg_vcm_l} ng=1 as={tg_vcm_wn*0.34u} ad={tg_vcm_wn*0.34u} ps={2*(tg_vcm_wn+0.34u)} pd={2*(tg_vcm_wn+0.34u)}
-xmvp   csl    ph2b   vcm    vdd  sg13_lv_pmos w={tg_vcm_wp} l={tg_vcm_l} ng=1 as={tg_vcm_wp*0.34u} ad={tg_vcm_wp*0.34u} ps={2*(tg_vcm_wp+0.34u)} pd={2*(tg_vcm_wp+0.34u)}
-* adder x2 capacitor and Cg in PH1
-xmadn  out    ph1    adl    0    sg13_lv_nmos w={tg_add_wn} l={tg_add_l} ng=1 as={tg_add_wn*0.34u} ad={tg_add_wn*0.34u} ps={2*(tg_add_wn+0.34u)} pd={2*(tg_add_wn+0.34u)}
-xmadp  out    ph1b   adl    vdd  sg13_lv_pmos w={tg_add_wp} l={tg_add_l} ng=1 as={tg_add_wp*0.34u} ad={tg_add_wp*0.34u} ps={2*(tg_add_wp+0.34u)} pd={2*(tg_add_wp+0.34u)}
-xcad   cadr   adl    cap_cmim w={cx_w} l={cx_l}
-xcg    cadr   adl    cap_cmim w={cg_w} l={cg_l}
-vcadr  cadr   vcmi   0
-cwire  out    0      20f
-.ends side
+.subckt cgbranch vdd vss vg x2 vcm vcmi ph1 ph1b ph1e ph2 ph2b ph2e
+xsn    cgl    ph1    x2     vss  sg13_lv_nmos w={tg_cg_wn} l={tg_cg_l} ng=1
++ as={tg_cg_wn*0.34u} ad={tg_cg_wn*0.34u} ps={2*(tg_cg_wn+0.34u)} pd={2*(tg_cg_wn+0.34u)}
+xsp    cgl    ph1b   x2     vdd  sg13_lv_pmos w={tg_cg_wp} l={tg_cg_l} ng=1
++ as={tg_cg_wp*0.34u} ad={tg_cg_wp*0.34u} ps={2*(tg_cg_wp+0.34u)} pd={2*(tg_cg_wp+0.34u)}
+xrn    cgl    ph2    vcm    vss  sg13_lv_nmos w={tg_cg_wn} l={tg_cg_l} ng=1
++ as={tg_cg_wn*0.34u} ad={tg_cg_wn*0.34u} ps={2*(tg_cg_wn+0.34u)} pd={2*(tg_cg_wn+0.34u)}
+xrp    cgl    ph2b   vcm    vdd  sg13_lv_pmos w={tg_cg_wp} l={tg_cg_l} ng=1
++ as={tg_cg_wp*0.34u} ad={tg_cg_wp*0.34u} ps={2*(tg_cg_wp+0.34u)} pd={2*(tg_cg_wp+0.34u)}
+xcg    cgr    cgl    cap_cmim w={cg_w} l={cg_l}
+xbp    cgr    ph1e   vcmi   vss  sg13_lv_nmos w={sw_cg_w} l={sw_cg_l} ng=1
++ as={sw_cg_w*0.34u} ad={sw_cg_w*0.34u} ps={2*(sw_cg_w+0.34u)} pd={2*(sw_cg_w+0.34u)}
+xvg    cgr    ph2e   vg     vss  sg13_lv_nmos w={sw_cg_w} l={sw_cg_l} ng=1
++ as={sw_cg_w*0.34u} ad={sw_cg_w*0.34u} ps={2*(sw_cg_w+0.34u)} pd={2*(sw_cg_w+0.34u)}
+cwl    cgl    vss    1f
+cwr    cgr    vss    1f
+.ends cgbranch
 
-xsp vdd np outp outn vcm vcmi ph1 ph1b ph2 ph2b side
-xsn vdd nn outn outp vcm vcmi ph1 ph1b ph2 ph2b side
+.subckt int2half vdd vss vg xo x1 vcm vcmi ph1 ph1b ph1e ph2 ph2b ph2e
+xsn    cl     ph1    x1     vss  sg13_lv_nmos w={tg_x1_wn} l={tg_x1_l} ng=1
++ as={tg_x1_wn*0.34u} ad={tg_x1_wn*0.34u} ps={2*(tg_x1_wn+0.34u)} pd={2*(tg_x1_wn+0.34u)}
+xsp    cl     ph1b   x1     vdd  sg13_lv_pmos w={tg_x1_wp} l={tg_x1_l} ng=1
++ as={tg_x1_wp*0.34u} ad={tg_x1_wp*0.34u} ps={2*(tg_x1_wp+0.34u)} pd={2*(tg_x1_wp+0.34u)}
+xrn    cl     ph2    vcm    vss  sg13_lv_nmos w={tg_vcm_wn} l={tg_vcm_l} ng=1
++ as={tg_vcm_wn*0.34u} ad={tg_vcm_wn*0.34u} ps={2*(tg_vcm_wn+0.34u)} pd={2*(tg_vcm_wn+0.34u)}
+xrp    cl     ph2b   vcm    vdd  sg13_lv_pmos w={tg_vcm_wp} l={tg_vcm_l} ng=1
++ as={tg_vcm_wp*0.34u} ad={tg_vcm_wp*0.34u} ps={2*(tg_vcm_wp+0.34u)} pd={2*(tg_vcm_wp+0.34u)}
+xcs    cr     cl     cap_cmim w={cs2_w} l={cs2_l}
+xbp    cr     ph1e   vcmi   vss  sg13_lv_nmos w={sw_bp2_w} l={sw_bp2_l} ng=1
++ as={sw_bp2_w*0.34u} ad={sw_bp2_w*0.34u} ps={2*(sw_bp2_w+0.34u)} pd={2*(sw_bp2_w+0.34u)}
+xvg    cr     ph2e   vg     vss  sg13_lv_nmos w={sw_vg2_w} l={sw_vg2_l} ng=1
++ as={sw_vg2_w*0.34u} ad={sw_vg2_w*0.34u} ps={2*(sw_vg2_w+0.34u)} pd={2*(sw_vg2_w+0.34u)}
+xcf    vg     xo     cap_cmim w={cf2_w} l={cf2_l}
+cwcl   cl     vss    10f
+cwcr   cr     vss    5f
+cwvg   vg     vss    8f
+cwxo   xo     vss    20f
+.ends int2half
+
+* ----------------------------------------------------------------------------
+* Second integrator around the OTA
+* ----------------------------------------------------------------------------
+* The OTA's OUTN is X2P, the far side of Cf2 from its INP. x1 is held at VCM.
+xh2p   vdd 0 np outn vcm vcm vcmi ph1 ph1b ph1 ph2 ph2b ph2 int2half
+xh2n   vdd 0 nn outp vcm vcm vcmi ph1 ph1b ph1 ph2 ph2b ph2 int2half
+
+* ----------------------------------------------------------------------------
+* Loads: resonator of the first integrator and adder
+* ----------------------------------------------------------------------------
+* Cg samples x2 crossed. The first integrator's virtual ground is a copy of
+* VCMI, so that its charge does not load the bias.
+bvg1   vg1    0      v = v(vcmi)
+xcgp   vdd 0 vg1 outp vcm vcmi ph1 ph1b ph1 ph2 ph2b ph2 cgbranch
+xcgn   vdd 0 vg1 outn vcm vcmi ph1 ph1b ph1 ph2 ph2b ph2 cgbranch
+xadd   vdd 0 inp inn vcm vcm outn outp vcm vcmi yp yn ph1 ph1b ph2 ph2b ph2 adder
+
+* The comparator-side plates float in PH1, held at DC only.
+lyp    yp     vcmi   1e12
+lyn    yn     vcmi   1e12
+
+* top-level wiring of x2
+cwx2p  outn   0      20f
+cwx2n  outp   0      20f
 
 .control
 set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
 op
+let vcm_set = v(vcm)
+let vout_p = v(outp)
+let vout_n = v(outn)
+let vout_cm = 0.5 * (vout_p + vout_n)
+let vout_d_mv = 1000 * (vout_p - vout_n)
 let vin_cm = 0.5 * (v(gp) + v(gn))
-let vout_cm = 0.5 * (v(outp) + v(outn))
 let vcmfb = v(cmfb)
+let vbc = v(xota.vbc)
 let vcmi = v(vcmi)
 let phase_set = v(phs)
-print phase_set vin_cm vout_cm vcmfb vcmi
+let cm_error_mv = 1000 * abs(vout_cm - vcm_set)
+print phase_set vout_p vout_n vout_cm vout_d_mv vin_cm vcmfb vbc vcmi
+print cm_error_mv
+
+* No loop figure is taken far from the intended operating point: the echoed
+* error voids the run.
+if abs(vout_p - vcm_set) > 0.02 | abs(vout_n - vcm_set) > 0.02
+  echo "Error: an output of ota2 sits more than 20 mV from VCM"
+else
 
 * differential loop, voltage injection
-alter vtp acmag = 0.5
-alter vtn acmag = -0.5
-ac dec 40 10 2g
+  alter vtp acmag = 0.5
+  alter vtn acmag = -0.5
+  ac dec 40 10 2g
 
 * differential loop, current injection
-alter vtp acmag = 0
-alter vtn acmag = 0
-alter itp acmag = 0.5
-alter itn acmag = -0.5
-ac dec 40 10 2g
+  alter vtp acmag = 0
+  alter vtn acmag = 0
+  alter itp acmag = 0.5
+  alter itn acmag = -0.5
+  ac dec 40 10 2g
 
 * common-mode two-port, CMFB driven
-alter itp acmag = 0
-alter itn acmag = 0
-alter rcf = 1e-3
-alter rop = 1e-3
-alter ron = 1e-3
-alter vcf acmag = 1
-ac dec 40 10 2g
+  alter itp acmag = 0
+  alter itn acmag = 0
+  alter rcf = 1e-3
+  alter rop = 1e-3
+  alter ron = 1e-3
+  alter vcf acmag = 1
+  ac dec 40 10 2g
 
 * common-mode two-port, outputs driven
-alter vcf acmag = 0
-alter voc acmag = 1
-ac dec 40 10 2g
+  alter vcf acmag = 0
+  alter voc acmag = 1
+  ac dec 40 10 2g
 
 * Middlebrook double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv = -(ac1.v(np) - ac1.v(nn)) / (ac1.v(gp) - ac1.v(gn))
-let inet = ac2.i(vtp) - ac2.i(vtn)
-let ti = inet / (1 - inet)
-let t = (tv * ti - 1) / (tv + ti + 2)
+  let tv = -(ac1.v(np) - ac1.v(nn)) / (ac1.v(gp) - ac1.v(gn))
+  let inet = ac2.i(vtp) - ac2.i(vtn)
+  let ti = inet / (1 - inet)
+  let t = (tv * ti - 1) / (tv + ti + 2)
 
 * Return ratio of the CMFB transconductance from the two-port admittances.
 * The passive coupling is reciprocal, so gm = y21 - y12.
-let y11 = -ac3.i(vcf)
-let y21 = -ac3.i(voc)
-let y12 = -ac4.i(vcf)
-let y22 = -ac4.i(voc)
-let tcm = -(y21 - y12) * y12 / (y11 * y22 - y12 * y12)
+  let y11 = -ac3.i(vcf)
+  let y21 = -ac3.i(voc)
+  let y12 = -ac4.i(vcf)
+  let y22 = -ac4.i(voc)
+  let tcm = -(y21 - y12) * y12 / (y11 * y22 - y12 * y12)
 
 * gain_db is the OTA's own differential gain in the network at 1 kHz, where
 * the switch leakage at the virtual ground no longer loads it
-let adb = db((ac1.v(outp) - ac1.v(outn)) / (ac1.v(gp) - ac1.v(gn)))
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-let cdb = db(tcm)
-let cmph = 180 / pi * cph(tcm)
-let freq = ac1.frequency
-settype frequency freq
-meas ac gain_db find adb at=1e3
-meas ac loop_db find tdb at=1e3
-meas ac fu when tdb=0 fall=last
-meas ac phu find tph at=fu
-meas ac fcm when cdb=0 fall=last
-meas ac phcm find cmph at=fcm
-let pm_deg = 180 + phu
-let cm_pm_deg = 180 + phcm
-print loop_db fu fcm
-print gain_db pm_deg cm_pm_deg
+  let adb = db((ac1.v(outp) - ac1.v(outn)) / (ac1.v(gp) - ac1.v(gn)))
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  let cdb = db(tcm)
+  let cmph = 180 / pi * cph(tcm)
+  let freq = ac1.frequency
+  settype frequency freq
+  meas ac gain_db find adb at=1e3
+  meas ac loop_db find tdb at=1e3
+  meas ac fu when tdb=0 fall=last
+  meas ac phu find tph at=fu
+  meas ac fcm when cdb=0 fall=last
+  meas ac phcm find cmph at=fcm
+  let pm_deg = 180 + phu
+  let cm_pm_deg = 180 + phcm
+  print loop_db fu fcm
+  print gain_db pm_deg cm_pm_deg
+end
 .endc
 .end

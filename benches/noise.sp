@@ -2,10 +2,9 @@ fenland-delta noise of ota1 in the integrating phase
 * ============================================================================
 * noise.sp  .noise of ota1 referred to its differential input
 * ============================================================================
-* ota1 in its integrating-phase network. The noise is referred to the series
-* source vtp at the P gate, which sees the OTA's own differential input.
-* noise_post.py integrates it over the band and adds kT/C of Cs1.
 .include cells/integrator1.sp
+.include cells/integrator2.sp
+.include cells/adder.sp
 .param phase = 2
 
 * switches follow the phase
@@ -30,7 +29,7 @@ rinp   inps   inp    100
 vinn   inns   0      0.54
 rinn   inns   inn    100
 
-* phases held static
+* phases held static, early phases with their late ones
 vphs   phs    0      {phase}
 vph1   ph1s   0      {ph1v}
 rph1   ph1s   ph1    50
@@ -45,76 +44,160 @@ xbias  vdd 0 ibias vbp1 vbp2 vcmi bias
 xota   vdd 0 vbp1 vcm gp gn outp outn ph1 ph1b ph2 ph2b cmfb ota1
 
 * ----------------------------------------------------------------------------
-* Input-referred noise source and DC holds
+* Input-referred noise source
 * ----------------------------------------------------------------------------
 vtp    gp     np     dc 0 ac 1
 vtn    gn     nn     dc 0
 
-* Gates held at VCMI through the switched Cs1 as seen in band, a noiseless
-* 1/(fs Cs1). With an open DC path the gate leakage shot noise is integrated
-* on Cf1 and reads as a 1/f^2 voltage, which the sampled loop does not show.
-* The thermal noise of this path is the kT/C term added in noise_post.py.
-.param rsc = {1/(6e6*2e-12)}
-rgp    np     vcmi   {rsc} noisy=0
-rgn    nn     vcmi   {rsc} noisy=0
-
-* CMFB held where the switched-capacitor CMFB settles, open above a few hertz
+* ----------------------------------------------------------------------------
+* DC loops, open in the band
+* ----------------------------------------------------------------------------
+* Each gate follows the output on the far side of its Cf1, shifted by
+* VCMI - VCM. The CMFB node sits where the switched-capacitor CMFB settles.
+bhp    hp     0      v = v(outn) + v(vcmi) - v(vcm)
+bhn    hn     0      v = v(outp) + v(vcmi) - v(vcm)
+lgp    np     hp     1e12
+lgn    nn     hn     1e12
 bcm    cmref  0      v = v(xota.vbc) + 0.5 * (v(outp) + v(outn)) - v(vcm)
 lcm    cmfb   cmref  1e12
 
+* In band the switched Cs1 holds each gate near VCMI like a noiseless
+* 1/(fs Cs1). Without it the gate leakage shot noise is integrated on Cf1 and
+* reads as a 1/f^2 voltage, which the sampled loop does not show. The thermal
+* noise of this path is the kT/C term that noise_post.py adds.
+.param rsc = {1/(6e6*2e-12)}
+bgh    gh     0      v = v(vcmi)
+rgp    np     gh     {rsc} noisy=0
+rgn    nn     gh     {rsc} noisy=0
+
 * ----------------------------------------------------------------------------
-* Cs1 probe at the corner, same drawn size as in integrator1
+* Cs1 probe at the corner, drawn as in the first integrator
 * ----------------------------------------------------------------------------
 vcsp   csp    0      dc 0 ac 1
 xcsp   csp    0      cap_cmim w={cs1_w} l={cs1_l}
 
 * ----------------------------------------------------------------------------
-* First integrator network, P side (N side mirrored)
+* Network halves from the parents' sizes
 * ----------------------------------------------------------------------------
-.subckt side vdd x out xo refp refn vcm vcmi inx ph1 ph1b ph2 ph2b penb nen
-xcf    x      xo     cap_cmim w=51.6u l=51.6u
-xcs    csr    csl    cap_cmim w=36.5u l=36.5u
-xcg    x      vcm    cap_cmim w=1.14u l=1.14u
-xmvg   x      ph2    csr    0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmbp   csr    ph1    vcmi   0    sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmin   csl    ph1    inx    0    sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmip   csl    ph1b   inx    vdd  sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmrp   csl    penb   refp   vdd  sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmrn   csl    nen    refn   0   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* sampling switch to Cs2 and the adder x1 capacitor
-xms2n  out    ph1    cs2l   0    sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xms2p  out    ph1b   cs2l   vdd  sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xcs2   cs2r   cs2l   cap_cmim w=18.2u l=18.2u
-vcs2r  cs2r   vcmi   0
-xmvcn  cs2l   ph2    vcm    0    sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmvcp  cs2l   ph2b   vcm    vdd  sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmadn  out    ph1    adl    0    sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmadp  out    ph1b   adl    vdd  sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xcad   cadr   adl    cap_cmim w=11.4u l=11.4u
-vcadr  cadr   vcmi   0
-cwire  out    0      20f
-.ends side
+.subckt cgbranch vdd vss vg x2 vcm vcmi ph1 ph1b ph1e ph2 ph2b ph2e
+xsn    cgl    ph1    x2     vss  sg13_lv_nmos w={tg_cg_wn} l={tg_cg_l} ng=1
++ as={tg_cg_wn*0.34u} ad={tg_cg_wn*0.34u} ps={2*(tg_cg_wn+0.34u)} pd={2*(tg_cg_wn+0.34u)}
+xsp    cgl    ph1b   x2     vdd  sg13_lv_pmos w={tg_cg_wp} l={tg_cg_l} ng=1
++ as={tg_cg_wp*0.34u} ad={tg_cg_wp*0.34u} ps={2*(tg_cg_wp+0.34u)} pd={2*(tg_cg_wp+0.34u)}
+xrn    cgl    ph2    vcm    vss  sg13_lv_nmos w={tg_cg_wn} l={tg_cg_l} ng=1
++ as={tg_cg_wn*0.34u} ad={tg_cg_wn*0.34u} ps={2*(tg_cg_wn+0.34u)} pd={2*(tg_cg_wn+0.34u)}
+xrp    cgl    ph2b   vcm    vdd  sg13_lv_pmos w={tg_cg_wp} l={tg_cg_l} ng=1
++ as={tg_cg_wp*0.34u} ad={tg_cg_wp*0.34u} ps={2*(tg_cg_wp+0.34u)} pd={2*(tg_cg_wp+0.34u)}
+xcg    cgr    cgl    cap_cmim w={cg_w} l={cg_l}
+xbp    cgr    ph1e   vcmi   vss  sg13_lv_nmos w={sw_cg_w} l={sw_cg_l} ng=1
++ as={sw_cg_w*0.34u} ad={sw_cg_w*0.34u} ps={2*(sw_cg_w+0.34u)} pd={2*(sw_cg_w+0.34u)}
+xvg    cgr    ph2e   vg     vss  sg13_lv_nmos w={sw_cg_w} l={sw_cg_l} ng=1
++ as={sw_cg_w*0.34u} ad={sw_cg_w*0.34u} ps={2*(sw_cg_w+0.34u)} pd={2*(sw_cg_w+0.34u)}
+cwl    cgl    vss    1f
+cwr    cgr    vss    1f
+.ends cgbranch
 
-* D high: P side to REFP, N side to REFN
-xsp vdd np outp outn refp refn vcm vcmi inp ph1 ph1b ph2 ph2b ph2b 0   side
-xsn vdd nn outn outp refp refn vcm vcmi inn ph1 ph1b ph2 ph2b vdd  ph2 side
+.subckt int1half vdd vss vg xo in refp refn vcm vcmi x2 ph1 ph1b ph1e ph2 ph2b ph2e rpb rn
+xsin   vdd vss in cl ph1 ph1b insw
+xrp    cl     rpb    refp   vdd  sg13_lv_pmos w={sw_refp_w} l={sw_ref_l} ng=1
++ as={sw_refp_w*0.34u} ad={sw_refp_w*0.34u} ps={2*(sw_refp_w+0.34u)} pd={2*(sw_refp_w+0.34u)}
+xrn    cl     rn     refn   vss  sg13_lv_nmos w={sw_refn_w} l={sw_ref_l} ng=1
++ as={sw_refn_w*0.34u} ad={sw_refn_w*0.34u} ps={2*(sw_refn_w+0.34u)} pd={2*(sw_refn_w+0.34u)}
+xcs    cr     cl     cap_cmim w={cs1_w} l={cs1_l}
+xbp    cr     ph1e   vcmi   vss  sg13_lv_nmos w={sw_bp1_w} l={sw_bp1_l} ng=1
++ as={sw_bp1_w*0.34u} ad={sw_bp1_w*0.34u} ps={2*(sw_bp1_w+0.34u)} pd={2*(sw_bp1_w+0.34u)}
+xvg    cr     ph2e   vg     vss  sg13_lv_nmos w={sw_vg1_w} l={sw_vg1_l} ng=1
++ as={sw_vg1_w*0.34u} ad={sw_vg1_w*0.34u} ps={2*(sw_vg1_w+0.34u)} pd={2*(sw_vg1_w+0.34u)}
+xcf    vg     xo     cap_cmim w={cf1_w} l={cf1_l}
+xcg    vdd vss vg x2 vcm vcmi ph1 ph1b ph1e ph2 ph2b ph2e cgbranch
+cwcl   cl     vss    15f
+cwcr   cr     vss    10f
+cwvg   vg     vss    10f
+cwxo   xo     vss    20f
+.ends int1half
+
+.subckt int2half vdd vss vg xo x1 vcm vcmi ph1 ph1b ph1e ph2 ph2b ph2e
+xsn    cl     ph1    x1     vss  sg13_lv_nmos w={tg_x1_wn} l={tg_x1_l} ng=1
++ as={tg_x1_wn*0.34u} ad={tg_x1_wn*0.34u} ps={2*(tg_x1_wn+0.34u)} pd={2*(tg_x1_wn+0.34u)}
+xsp    cl     ph1b   x1     vdd  sg13_lv_pmos w={tg_x1_wp} l={tg_x1_l} ng=1
++ as={tg_x1_wp*0.34u} ad={tg_x1_wp*0.34u} ps={2*(tg_x1_wp+0.34u)} pd={2*(tg_x1_wp+0.34u)}
+xrn    cl     ph2    vcm    vss  sg13_lv_nmos w={tg_vcm_wn} l={tg_vcm_l} ng=1
++ as={tg_vcm_wn*0.34u} ad={tg_vcm_wn*0.34u} ps={2*(tg_vcm_wn+0.34u)} pd={2*(tg_vcm_wn+0.34u)}
+xrp    cl     ph2b   vcm    vdd  sg13_lv_pmos w={tg_vcm_wp} l={tg_vcm_l} ng=1
++ as={tg_vcm_wp*0.34u} ad={tg_vcm_wp*0.34u} ps={2*(tg_vcm_wp+0.34u)} pd={2*(tg_vcm_wp+0.34u)}
+xcs    cr     cl     cap_cmim w={cs2_w} l={cs2_l}
+xbp    cr     ph1e   vcmi   vss  sg13_lv_nmos w={sw_bp2_w} l={sw_bp2_l} ng=1
++ as={sw_bp2_w*0.34u} ad={sw_bp2_w*0.34u} ps={2*(sw_bp2_w+0.34u)} pd={2*(sw_bp2_w+0.34u)}
+xvg    cr     ph2e   vg     vss  sg13_lv_nmos w={sw_vg2_w} l={sw_vg2_l} ng=1
++ as={sw_vg2_w*0.34u} ad={sw_vg2_w*0.34u} ps={2*(sw_vg2_w+0.34u)} pd={2*(sw_vg2_w+0.34u)}
+xcf    vg     xo     cap_cmim w={cf2_w} l={cf2_l}
+cwcl   cl     vss    10f
+cwcr   cr     vss    5f
+cwvg   vg     vss    8f
+cwxo   xo     vss    20f
+.ends int2half
+
+* ----------------------------------------------------------------------------
+* First integrator around the OTA, D high
+* ----------------------------------------------------------------------------
+* The OTA's OUTN is X1P, the far side of Cf1 from its INP.
+xh1p   vdd 0 np outn inp refp refn vcm vcmi vcm ph1 ph1b ph1 ph2 ph2b ph2 ph2b 0   int1half
+xh1n   vdd 0 nn outp inn refp refn vcm vcmi vcm ph1 ph1b ph1 ph2 ph2b ph2 vdd  ph2 int1half
+
+* ----------------------------------------------------------------------------
+* Loads: second integrator and adder
+* ----------------------------------------------------------------------------
+* x2 held at VCM. The second integrator's virtual ground is a copy of VCMI,
+* so that its charge does not load the bias.
+bvg2   vg2    0      v = v(vcmi)
+xh2p   vdd 0 vg2 vcm outn vcm vcmi ph1 ph1b ph1 ph2 ph2b ph2 int2half
+xh2n   vdd 0 vg2 vcm outp vcm vcmi ph1 ph1b ph1 ph2 ph2b ph2 int2half
+xadd   vdd 0 inp inn outn outp vcm vcm vcm vcmi yp yn ph1 ph1b ph2 ph2b ph2 adder
+
+* The comparator-side plates float in PH1, held at DC only.
+lyp    yp     vcmi   1e12
+lyn    yn     vcmi   1e12
+
+* top-level wiring of x1
+cwx1p  outn   0      20f
+cwx1n  outp   0      20f
 
 .control
 set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
 op
+let vcm_set = v(vcm)
+let vout_p = v(outp)
+let vout_n = v(outn)
+let vout_cm = 0.5 * (vout_p + vout_n)
+let vout_d_mv = 1000 * (vout_p - vout_n)
 let vin_cm = 0.5 * (v(gp) + v(gn))
-let vout_cm = 0.5 * (v(outp) + v(outn))
 let vcmfb = v(cmfb)
-print vin_cm vout_cm vcmfb
+let vbc = v(xota.vbc)
+let vcmi = v(vcmi)
+print vout_p vout_n vout_cm vout_d_mv vin_cm vcmfb vbc vcmi
+
+* The noise of an OTA far from its operating point is not taken: the echoed
+* error voids the run.
+if abs(vout_p - vcm_set) > 0.02 | abs(vout_n - vcm_set) > 0.02
+  echo "Error: an output of ota1 sits more than 20 mV from VCM"
+else
 
 * Cs1 at this corner and temperature
-ac lin 1 1meg 1meg
-let cs1_farad = mag(i(vcsp)) / (2 * pi * 1e6)
-print cs1_farad
+  ac lin 1 1meg 1meg
+  let cs1_farad = mag(i(vcsp)) / (2 * pi * 1e6)
+  print cs1_farad
 
-noise v(outp, outn) vtp dec 20 10 100k
-setplot noise1
-wrdata noise_density.txt inoise_spectrum
-echo "note: OTA noise from .noise, a small-signal estimate"
+* Density with every device's share at each point, for noise_post.py
+  noise v(outp, outn) vtp dec 20 10 100k 1
+  setplot noise1
+  wrdata noise_density.txt inoise_spectrum
+  set filetype = ascii
+  write noise_devices.raw
+  echo "note: OTA noise from .noise, a small-signal estimate"
+end
 .endc
 .end

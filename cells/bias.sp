@@ -21,15 +21,18 @@ XMN2    VBP2   IBIAS  VSS    VSS    sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76
 XMP2    VBP2   VBP2   VDD    VDD    sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 2 tail units
 
 * ----------------------------------------------------------------------------
-* VCMI replica
+* VCMI replicas
 * ----------------------------------------------------------------------------
-* VCMI = VDD - VHD - VSG of a replica of the input devices, so the OTA tails
-* keep about VHD of headroom at every corner. XMH sets VHD as a triode drop
-* at 18 uA, which also keeps the output resistance near 1/gm + VHD/I.
-XMN3    VCMI   IBIAS  VSS    VSS    sg13_lv_nmos w=18u l=2u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u $ 9 fingers of 2 um
-XMH     X      VSS    VDD    VDD    sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ headroom drop, about 0.3 V at tt
-XMR     VCMI   VCMI   X      X      sg13_lv_pmos w=72u l=4u ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u $ replica of the first-cut input device (L = 4 um)
-* decoupling, 4 pF
+* VX is the VGS of a mirror-diode replica driven well past the OTA peak
+* density, and VCMI sits one input-device VSG (at rest density) below it.
+* Both margins then track the devices they protect over temperature, where
+* the first cut's triode drop gave 0.13 V at slow_hot and 0.57 V at fast_hot.
+XMXS    VX     VBP1   VDD    VDD    sg13_lv_pmos w=125u l=1u ng=25 as=25.3p ad=23.75p ps=145.5u pd=135.6u $ 25 tail units, about 57 uA at tt
+XMXA    VX     VX     VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror diode replica at about 40 uA/um, 3 to 4 times the ota1 diode at peak
+XMXP    VCMI   VCMI   VX     VX     sg13_lv_pmos w=192u l=1u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u $ input device replica, 18 uA at the rest density of XMSP
+XMN3    VCMI   IBIAS  VSS    VSS    sg13_lv_nmos w=18u l=2u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u $ 9 fingers of 2 um, 18 uA
+* Decoupling of 3 pF, about 6 kOhm behind it at slow_hot. A 10 mV kick of
+* the bottom-plate switches then recovers to 1 mV in about 60 ns.
 XCD1    VCMI   VSS    cap_cmim w=36.5u l=36.5u $ 2 pF
-XCD2    VCMI   VSS    cap_cmim w=36.5u l=36.5u $ 2 pF
+XCD2    VCMI   VSS    cap_cmim w=25.8u l=25.8u $ 1 pF
 .ends bias

@@ -23,12 +23,13 @@ XMCN    BN     INN    TAIL   TAIL   sg13_lv_pmos w=48u l=1u ng=4 as=12.72p ad=9.
 * ----------------------------------------------------------------------------
 * Control diodes and cross-coupled shunts
 * ----------------------------------------------------------------------------
-* At rest the shunts take 96 to 98% of the signal branch, so each mirror
-* diode idles near 0.4 uA at tt and 0.8 uA at slow_hot.
+* At rest the shunts take about 99% of the signal branch, because the
+* shunt drain sits at the mirror diode's low VGS while the control diode
+* sits higher, so the nominal ratio of 4.5 works out near 4.
 XMBP    BP     BP     VSS    VSS    sg13_lv_nmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u $ ratio B, gm/ID 14 at L = 0.5 um, slow_hot: 1.7 uA/um
 XMBN    BN     BN     VSS    VSS    sg13_lv_nmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u $ ratio B, gm/ID 14 at L = 0.5 um, slow_hot: 1.7 uA/um
-XMDP    AP     BN     VSS    VSS    sg13_lv_nmos w=17.5u l=0.5u ng=35 as=3.4p ad=3.4p ps=31.6u pd=31.6u $ ratio D = 35/8 of B, set from the idle diode current in the loop bench
-XMDN    AN     BP     VSS    VSS    sg13_lv_nmos w=17.5u l=0.5u ng=35 as=3.4p ad=3.4p ps=31.6u pd=31.6u $ ratio D = 35/8 of B, set from the idle diode current in the loop bench
+XMDP    AP     BN     VSS    VSS    sg13_lv_nmos w=18u l=0.5u ng=36 as=3.57p ad=3.42p ps=33.28u pd=31.68u $ ratio D = 36/8 of B, set from the slew ratio at fast_hot and the PH1 margin at tt
+XMDN    AN     BP     VSS    VSS    sg13_lv_nmos w=18u l=0.5u ng=36 as=3.57p ad=3.42p ps=33.28u pd=31.68u $ ratio D = 36/8 of B
 
 * ----------------------------------------------------------------------------
 * Output mirrors
@@ -50,26 +51,31 @@ XMUN    OUTN   GN     VDD    VDD    sg13_lv_pmos w=12u l=0.4u ng=6 as=2.88p ad=2
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* The differential cap sets the dominant pole. 15 pF keeps 56 degrees in
+* The differential cap sets the dominant pole. 16.2 pF keeps 63 degrees in
 * PH1 at tt, where the crossover is highest.
-XCC1    OUTP   OUTN   cap_cmim w=100u l=100u $ 15.0 pF
-XCC2    OUTN   OUTP   cap_cmim w=100u l=100u $ reversed, so each output sees one top and one bottom plate
+XCC1    OUTP   OUTN   cap_cmim w=104u l=104u $ 16.2 pF
+XCC2    OUTN   OUTP   cap_cmim w=104u l=104u $ reversed, so each output sees one top and one bottom plate
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ----------------------------------------------------------------------------
 * Sense caps follow the output common mode; refresh caps carry VBC - VCM onto
-* them, so CMFB rests at VBC when the outputs sit at VCM.
-XMFP    OUTP   CMFB   VSS    VSS    sg13_lv_nmos w=3.75u l=1u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u $ takes the 2 A-units that the pull-up carries over the pull-down
-XMFN    OUTN   CMFB   VSS    VSS    sg13_lv_nmos w=3.75u l=1u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-* replica diode for the CMFB rest level
-XMRP    VBC    VBP    VDD    VDD    sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ half a tail unit
-XMRN    VBC    VBC    VSS    VSS    sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled copy of XMFP
+* them, so CMFB rests at VBC when the outputs sit at VCM. VBC comes from a
+* sixth-scale replica of both output stages, so the rest level follows the
+* pull-up to pull-down imbalance over corners and over the rest current.
+XMFP    OUTP   CMFB   VSS    VSS    sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ takes the pull-up's excess over the pull-down
+XMFN    OUTN   CMFB   VSS    VSS    sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* output stage replicas at 1/6, both sides summed into the rest diode
+XMRUP   VBC    GP     VDD    VDD    sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ XMUP / 6
+XMRUN   VBC    GN     VDD    VDD    sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ XMUN / 6
+XMROP   VBC    AP     VSS    VSS    sg13_lv_nmos w=6.667u l=0.4u ng=1 as=2.267p ad=2.267p ps=14.01u pd=14.01u $ XMOP / 6
+XMRON   VBC    AN     VSS    VSS    sg13_lv_nmos w=6.667u l=0.4u ng=1 as=2.267p ad=2.267p ps=14.01u pd=14.01u $ XMON / 6
+XMRN    VBC    VBC    VSS    VSS    sg13_lv_nmos w=1.7u l=1u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u $ 3/7 of XMFP rather than 1/3, because the replicas sit at VBC and not at VCM (CM error -13 to +4 mV over corners)
 * sensing and refresh capacitors
-XCSP    OUTP   CMFB   cap_cmim w=8.1u l=8.1u $ about 100 fF
-XCSN    OUTN   CMFB   cap_cmim w=8.1u l=8.1u $ about 100 fF
-XCRP    RP     LP     cap_cmim w=4u l=4u $ about 25 fF, a quarter of the sense cap
-XCRN    RN     LN     cap_cmim w=4u l=4u $ about 25 fF
+XCSP    OUTP   CMFB   cap_cmim w=16.2u l=16.2u $ about 400 fF, so the switch charge moves CMFB by a few mV only
+XCSN    OUTN   CMFB   cap_cmim w=16.2u l=16.2u $ about 400 fF
+XCRP    RP     LP     cap_cmim w=8.1u l=8.1u $ about 100 fF, a quarter of the sense cap
+XCRN    RN     LN     cap_cmim w=8.1u l=8.1u $ about 100 fF
 * Transmission gates with L = 0.5 um, because they sit near mid-rail at 1.08 V
 * PH1: refresh caps between VCM and VBC
 XN1     LP     PH1    VCM    VSS    sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -21,12 +21,12 @@ XMCN    BN     INN    TAIL   TAIL   sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02
 * ----------------------------------------------------------------------------
 * Control diodes and cross-coupled shunts
 * ----------------------------------------------------------------------------
-* At rest the shunts take about 94% of the signal branch, so the output mirrors
-* idle at about 0.28 uA and the class-AB stage draws little current.
+* At rest the shunts take about 97% of the signal branch, so the mirror diodes
+* idle at about 0.13 uA and the class-AB stage draws little current.
 XMBP    BP     BP     VSS    VSS    sg13_lv_nmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u $ ratio B, 0.5 um fingers
 XMBN    BN     BN     VSS    VSS    sg13_lv_nmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u $ ratio B
-XMDP    AP     BN     VSS    VSS    sg13_lv_nmos w=14.5u l=0.5u ng=29 as=2.83p ad=2.83p ps=26.32u pd=26.32u $ ratio D = 29/8 of B
-XMDN    AN     BP     VSS    VSS    sg13_lv_nmos w=14.5u l=0.5u ng=29 as=2.83p ad=2.83p ps=26.32u pd=26.32u $ ratio D
+XMDP    AP     BN     VSS    VSS    sg13_lv_nmos w=15.5u l=0.5u ng=31 as=3.02p ad=3.02p ps=28.08u pd=28.08u $ ratio D = 31/8 of B, up from 29 to halve the mirror rest current for slew ratio
+XMDN    AN     BP     VSS    VSS    sg13_lv_nmos w=15.5u l=0.5u ng=31 as=3.02p ad=3.02p ps=28.08u pd=28.08u $ ratio D
 
 * ----------------------------------------------------------------------------
 * Output mirrors
@@ -48,24 +48,29 @@ XMUN    OUTN   GN     VDD    VDD    sg13_lv_pmos w=18u l=0.4u ng=9 as=3.72p ad=3
 * ----------------------------------------------------------------------------
 * The class-AB transconductance is C times the input pair, far more than the
 * integrator load needs, so the dominant pole is set by this differential cap.
-XCC1    OUTP   OUTN   cap_cmim w=70u l=70u $ 7.4 pF, sized for 55 deg in PH1
-XCC2    OUTN   OUTP   cap_cmim w=70u l=70u $ reversed, so each output sees one top and one bottom plate
+XCC1    OUTP   OUTN   cap_cmim w=76u l=76u $ 8.7 pF, up from 70 um so the longer slew reaches the peak current at fast_hot
+XCC2    OUTN   OUTP   cap_cmim w=76u l=76u $ reversed, so each output sees one top and one bottom plate
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ----------------------------------------------------------------------------
 * Sense caps follow the output common mode; refresh caps carry VBC - VCM onto
-* them, so CMFB rests at VBC when the outputs sit at VCM.
-XMFP    OUTP   CMFB   VSS    VSS    sg13_lv_nmos w=3.75u l=1u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u $ about 2 A-units of pull-down at rest
-XMFN    OUTN   CMFB   VSS    VSS    sg13_lv_nmos w=3.75u l=1u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u $ about 2 A-units of pull-down at rest
-* replica diode for the CMFB rest level
-XMRP    VBC    VBP    VDD    VDD    sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ half a tail unit
-XMRN    VBC    VBC    VSS    VSS    sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled copy of XMFP
+* them, so CMFB rests at VBC when the outputs sit at VCM. VBC comes from a
+* ninth-scale replica of both output stages, so the rest level follows the
+* pull-up to pull-down imbalance over corners and over the rest current.
+XMFP    OUTP   CMFB   VSS    VSS    sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ takes the pull-up's excess over the pull-down
+XMFN    OUTN   CMFB   VSS    VSS    sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* output stage replicas at 1/9, both sides summed into the rest diode
+XMRUP   VBC    GP     VDD    VDD    sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ XMUP / 9
+XMRUN   VBC    GN     VDD    VDD    sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ XMUN / 9
+XMROP   VBC    AP     VSS    VSS    sg13_lv_nmos w=0.889u l=0.4u ng=1 as=0.302p ad=0.302p ps=2.458u pd=2.458u $ XMOP / 9
+XMRON   VBC    AN     VSS    VSS    sg13_lv_nmos w=0.889u l=0.4u ng=1 as=0.302p ad=0.302p ps=2.458u pd=2.458u $ XMON / 9
+XMRN    VBC    VBC    VSS    VSS    sg13_lv_nmos w=1.9u l=1u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u $ 0.475 of XMFP rather than 2/9, because the replicas sit at VBC and not at VCM (CM error -4 to +5 mV over corners)
 * sensing and refresh capacitors
-XCSP    OUTP   CMFB   cap_cmim w=8.1u l=8.1u $ about 100 fF
-XCSN    OUTN   CMFB   cap_cmim w=8.1u l=8.1u $ about 100 fF
-XCRP    RP     LP     cap_cmim w=4u l=4u $ about 25 fF, a quarter of the sense cap
-XCRN    RN     LN     cap_cmim w=4u l=4u $ about 25 fF
+XCSP    OUTP   CMFB   cap_cmim w=16.2u l=16.2u $ about 400 fF, so the switch charge moves CMFB by a few mV only
+XCSN    OUTN   CMFB   cap_cmim w=16.2u l=16.2u $ about 400 fF
+XCRP    RP     LP     cap_cmim w=8.1u l=8.1u $ about 100 fF, a quarter of the sense cap
+XCRN    RN     LN     cap_cmim w=8.1u l=8.1u $ about 100 fF
 * Transmission gates with L = 0.5 um, because they sit near mid-rail at 1.08 V
 * PH1: refresh caps between VCM and VBC
 XN1     LP     PH1    VCM    VSS    sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

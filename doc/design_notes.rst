@@ -88,8 +88,9 @@ At slow_hot the conducting mirror diode rises to about 0.5 V while the tail
 node sits near 0.5 V, so the input device enters triode and caps the peak
 current. Widening the output unit finger from 0.5 to 4 um lowered the diode
 voltage and fixed tt, but the slew ratio at slow_hot is still 2.6. Not
-fixed. It needs more headroom above the diode at slow_hot, where VCMI is
-0.13 V, or a different diode, and stands in signoff/pending.
+fixed by itself. With VCMI from replicas (2.8) the input margin at the
+diode's peak current is 271 mV or more at every corner, and the slew ratio
+of ota1 at slow_hot rose to 4.6 on the schematic.
 
 2.8 VCMI follows the supply
 ---------------------------
@@ -99,7 +100,88 @@ run from 0.13 V (slow_hot) to 0.57 V (fast_hot) instead of staying near
 0.30 V. Every block still works over that range in the benches run so far,
 but the comparator delay rises with its input common mode (4.9 ns at 0.55 V
 at slow_cold) and the replica still has the first-cut L = 4 um while the
-ota1 pair is now L = 1 um. Not fixed.
+ota1 pair is now L = 1 um. VCMI now sits one input-device VSG, taken from a
+replica at the rest density of the input pair, below the VGS of a
+mirror-diode replica run at three to four times the ota1 peak density. It
+stays between 0.311 and 0.368 V over the four corners.
+
+2.9 CMFB rest level from a share of the tail
+-------------------------------------------
+The CMFB devices must sink the pull-up's excess over the pull-down, which
+follows the mirror diode's rest current and the drain-voltage dependence of
+the short mirrors. The first-cut rest level came from a fixed share of the
+tail, so the output common mode of ota1 ended 103 mV above VCM at fast_hot.
+Because the switched-capacitor CMFB has unity gain from the output common
+mode to the CMFB gate, that error is the whole gate-voltage shift needed.
+The rest level now comes from replicas of both output stages (1/6 in ota1,
+1/9 in ota2) summed into the rest diode, which was widened until the error
+was centred over the corners (13 mV and 6.5 mV at worst). Mismatch between
+the replicas and the output stages is not corrected, so two of eight loop2
+samples at tt still sit 20 and 26 mV from VCM.
+
+2.10 Noise, settling and slew of ota1
+-------------------------------------
+Three rows of the first integrator are still missed, and the attempts below
+were run with the project's loop1, slew, settling and noise decks on
+candidate netlists of ota1 (schematic, bias from VCMI replicas). None of the
+candidates is committed except the last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change against the first cut
+     - Settling (ns)
+     - Noise (uVrms)
+     - Slew ratio
+     - Phase margin (deg)
+   * - 1
+     - First cut (sign-off run of commit 7eaf452)
+     - 60.6 to 77.4
+     - 17.1 to 23.7
+     - 2.64 (slow_hot)
+     - 56.4 or more
+   * - 2
+     - Mirrors of 2/0.13 um, 20 + 5 input fingers, control diodes and
+       shunts of 3/2 um units, 5.4 pF compensation
+     - 77.1 to 79.1 (tt, slow_hot)
+     - not run
+     - 2.59 to 3.71
+     - 24.5 to 34.9
+   * - 3
+     - Mirrors of 2/1 um, control diodes and shunts of 1/1 um units
+       (four times the area), shunt ratio 31/8
+     - 77.3 to 78.9
+     - 12.2 (slow_cold), 14.0 (tt)
+     - 1.73 to 2.96
+     - 41.3 to 55.4
+   * - 4
+     - First-cut core with shunt ratio 36/8, 16.2 pF compensation and the
+       replica CMFB (landed)
+     - 73.3 to 77.6
+     - 17.1 to 23.7
+     - 3.88 (fast_hot, extracted), 4.10 (schematic)
+     - 57.0 or more (extracted)
+   * - 5
+     - Attempt 4 with the tail raised from 24 to 36 or 40 units
+     - 56.0 to 66.0 at tt, 74.6 to 76.4 at slow_cold and slow_hot
+     - not run
+     - 3.68 (slow_hot)
+     - 63.6 or more
+   * - 6
+     - Attempt 5 (36 units) with pull-down 14 and pull-up 16 units of the
+       mirror diode, shunt ratio 35/8
+     - 49.8 to 70.1
+     - not run
+     - 3.75 (fast_hot)
+     - 49.4 (slow_cold, PH1)
+
+The settling tail at the slow corners decays with about 12 ns and moves
+little with the crossover, while the tt and fast_hot corners follow it. The
+noise is set by the control diodes and shunts, whose area loads the node of
+the cross-coupled path, and by the rest current, which the slew ratio keeps
+small. The rows noise, settling and slew_ratio_ota1 stay in signoff/pending
+with the figures of attempt 4.
 
 3. Clocks, comparator and DAC driver
 ====================================
@@ -128,6 +210,16 @@ non-overlap 5.17 ns. Both chains were recentred (L = 1.18 um and 1.85 um).
 --------------------
 PH1 edges were 1.04 ns at slow_hot. The output drivers were enlarged about
 1.6 times, giving 0.27 to 0.67 ns for about 0.5 uA more supply current.
+
+3.5 Clock generator nodes past the rails
+----------------------------------------
+The long-channel, minimum-width delay inverters of the clock generator were
+kicked 0.34 V below ground and 0.38 V above VDD at fast_hot (0.25 V and
+0.24 V at slow_cold) through their own gate-drain capacitance, and fed the
+NOR core with slow edges. The first Newton failures of the whole-circuit transients
+came there. Each delay is now a minimum inverter driving an rppd resistor
+into an NMOS gate capacitor, squared by two short inverters, and every node
+stays within 48 mV of the rails at the four corners.
 
 4. Benches
 ==========
@@ -224,3 +316,15 @@ output) and the modulator at tt, -0.5 FS for 12 cycles: on the kit's library
 it stops at 1.26 us, and with the restart library it completes. Run by hand
 with signoff's tt header on 23 December 2026, that case needed 2 restores
 after iteration 101 and 591 after rejected steps.
+
+4.7 Resistor models outside the restart library
+-----------------------------------------------
+With the rppd delay resistors in the clock generator, the whole-circuit
+transients stopped again with NaN at the input pin (4.2 us at fast_hot,
++0.5 FS, and 24 us at slow_cold), each retry failing after 101 iterations
+from the restored point. The same netlist with ideal resistors in their
+place ran on, and so did the old clock generator. The resistors are
+r3_cmc.osdi devices, which the MOS library did not wrap, and their internal
+nodes are numbered after every MOS node, so no copy held them. The restart
+library is now built a second time around r3_cmc.osdi, and with both loaded
+the runs that had stopped completed 150 and 170 cycles.

@@ -85,8 +85,10 @@ finding is covered by a part that is not built yet, the table says so.
    * - M2
      - The bottom-plate switches kick VCMI by about 10 mV each cycle.
      - minor
-     - VCMI has 4 pF of decoupling and a recovery rule.
-     - Not yet measured: no bench records the VCMI recovery. Listed.
+     - VCMI has 3 pF of decoupling and a recovery rule: its time constant
+       must be 30 ns or less.
+     - The vcmi bench and its project row vcmi_recovery at every corner
+       (24.1 ns or less, schematic).
    * - M3
      - A tie on the first decision could half-enable both reference
        switches and short REFP to REFN.
@@ -125,9 +127,12 @@ fixed in the design.
        would read a different mean if sampled on the falling edge.
 
 The review of the first cut gave the findings F1 to F8, and the review of
-the changed plan G1 to G5. F1 is fixed below. F2 to F8 and G1 to G5 are not
-yet taken up: they belong to the work on corners and mismatch, and the rows
-they touch stand in signoff/pending.
+the changed plan G1 to G5. They are listed below with the runs that cover
+them. Figures of block benches come from `signoff sim` runs of the named
+bench at tt, slow_cold, slow_hot and fast_hot on 23 December 2026, with ota1
+extracted from its layout unless the row says schematic. Where a fix is not
+made or a limit is still missed, the row says so and the limit stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +159,133 @@ they touch stand in signoff/pending.
        12 cycles stops at 1.26 us without it and completes with it. The
        modulator and startup rows in `signoff run`, whose logs print the
        restore counts (section 4).
+   * - F1b
+     - With the clock generator's rppd delay resistors (F7), the long
+       transients stopped again at 4.2 to 24 us (fast_hot and slow_cold,
+       +0.5 FS) with NaN at the input pin, although the MOS library restored
+       the accepted point. The resistors are r3_cmc.osdi devices, which the
+       library did not wrap, and their internal nodes are numbered after
+       every MOS node.
+     - serious
+     - restart/restart.c is built a second time around the kit's
+       r3_cmc.osdi (`make restart` builds both), and the whole-circuit
+       benches load both.
+     - tests/test_restart.py: the inverter case now holds an rppd resistor
+       and is bit-identical with and without both libraries. The same
+       netlists that stopped completed 150 and 170 cycles with both.
+   * - F2
+     - VCMI followed VDD less a triode drop, 0.13 V at slow_hot and 0.57 V
+       at fast_hot. At slow_hot the conducting mirror diode reached the
+       tail node and the slew ratio fell to 2.6 (ota1) and 2.7 (ota2).
+     - serious
+     - VCMI is one input-device VSG (a replica at the rest density) below
+       the VGS of a mirror-diode replica run at 3 to 4 times the ota1 peak
+       density, with 3 pF of decoupling (cells/bias.sp).
+     - The vcmi bench and its project rows at every corner (schematic):
+       VCMI 0.311 to 0.368 V, tail margin 243 mV or more, input margin
+       271 mV or more, recovery time constant 24.1 ns or less (limits 100,
+       100 mV and 30 ns). The slew rows, section 5.
+   * - F3
+     - The in-band noise is 17 to 24 uVrms against 12, dominated by the
+       control diodes, the shunts and the control pair.
+     - serious
+     - Not fixed. Control diodes and shunts of 1/1 um units (four times the
+       area) gave 14.0 uVrms at tt but cut the phase margin to 41 to 55
+       degrees and the slew ratio to 1.7 to 3.0 (design notes, "Noise,
+       settling and slew of ota1"). The landed ota1 keeps the 0.5/0.5 um
+       units.
+     - The noise row at every corner: 17.11 to 23.655 uVrms, pending. The
+       bench prints its five largest contributors. On the schematic they
+       are the control diodes (33% each), the shunts (9% each) and a
+       control-pair device (6%). On the extracted netlist every finger is
+       its own device, so each lists near 4%.
+   * - F4
+     - The mirror diode idles at a small difference of two currents, so its
+       pole is low and the rest current moves with mismatch.
+     - serious
+     - Not fixed. Shunt ratios for a rest current of 5 to 9% lowered the
+       slew ratio below 4 at the hot corners. The landed shunt ratio is
+       36/8, which leaves 1 to 4% over corners.
+     - The project row pm_ota1_mismatch (8 samples at tt, both phases):
+       53.03 degrees against 55, pending. The settling row: 73.3 to
+       77.6 ns (schematic), pending.
+   * - F5
+     - The output common mode of ota1 ended 103 mV above VCM at fast_hot
+       and that of ota2 36 mV below at slow_hot.
+     - serious
+     - VBC, the rest level of each CMFB, comes from scaled replicas of both
+       output stages (1/6 in ota1, 1/9 in ota2), so it follows the pull-up
+       to pull-down imbalance over corners.
+     - The project rows cm_error_ota1 and cm_error_ota2 (loop benches,
+       every corner, both phases): 13.07 mV and 6.52 mV at worst. The
+       startup row, section 5.
+   * - F6
+     - The noise and slew benches redrew the integrator network with fixed
+       sizes that differ from the parents.
+     - serious
+     - The loop, noise and slew benches take every size from the parents'
+       parameters (integrator1.sp, integrator2.sp, switch_sizes.sp) and
+       load the OTAs with insw and the adder.
+     - The benches as committed, and the rows they feed.
+   * - F7
+     - Clock generator nodes were kicked 0.34 V below ground and 0.38 V
+       above VDD, and fed the NOR core with slow edges.
+     - serious
+     - Each delay is a minimum inverter driving an rppd resistor into a
+       gate capacitor, squared by two short inverters. The clock input of
+       every NOR stack sits next to VDD.
+     - The project rows clock_node_low and clock_node_high (clocks bench,
+       every corner): lowest node -39 mV, highest 47 mV above VDD
+       (slow_cold), limits -50 and +50 mV. Non-overlap 2.88 to 4.07 ns,
+       early to late 1.16 to 1.85 ns.
+   * - F8
+     - The README's run time was measured with other runs sharing the
+       cores.
+     - minor
+     - The README gives the time of a whole .ci/run in a clean clone.
+     - README, section 5.
+   * - G1
+     - A rest current of 5 to 10% alone cannot put the mirror pole at 2.75
+       times the crossover.
+     - serious
+     - Not met. The loop1 bench prints the mirror pole and its ratio to the
+       crossover.
+     - loop1: 12.2 to 27.4 MHz, 1.40 to 3.25 times the crossover, lowest
+       at tt in PH1. The pm rows hold at every corner.
+   * - G2
+     - The area rule applied to the mirror diodes makes their node slow.
+     - serious
+     - The mirror diodes keep 4/0.4 um units. Shorter and smaller diodes
+       (2/0.13 um) were tried and gave 25 to 35 degrees of margin at the
+       crossover they allowed.
+     - The loop rows; design notes, "Noise, settling and slew of ota1".
+   * - G3
+     - Control devices drawn narrower than the signal unit shift the rest
+       share.
+     - serious
+     - Both input pairs are fingers of one 12/1 um unit in one
+       common-centroid array with dummies, and the control diodes and
+       shunts fingers of one 0.5/0.5 um unit (layout/ota1.py).
+     - LVS of the drawn ota1. slew_ratio_mismatch over 8 samples, section
+       5.
+   * - G4
+     - The loop and noise decks held the OTA inputs at VCMI, so a mismatch
+       offset could rail the outputs.
+     - serious
+     - Both DC loops are closed through paths open at AC: each output
+       feeds the opposite input with the shift VCMI - VCM, and the CMFB
+       node a common-mode sense of the outputs. The deck stops with an
+       error unless both outputs are within 20 mV of VCM.
+     - loop1, loop2 and noise at every corner and on the mismatch samples,
+       whose voided runs show the check working (2 of 8 loop2 samples at
+       tt are voided, section 5).
+   * - G5
+     - Startup as a plain deck stops at the first Newton failure, and CI
+       cannot meet its 30 minute aim with 11 transients.
+     - serious
+     - Startup is a command bench with the restart libraries. CI keeps the
+       11 points.
+     - The startup row; the README's measured CI time.
 
 2. Runs for R1
 ==============
@@ -197,30 +329,122 @@ slow_cold, where the bias block gives 0.26 V.
 3. Crossings
 ============
 
-The corners do not count as closed yet. Of the crossings in
-benches/crossings.toml (`make crossings`), only the switches bench was run,
-at fast and hot at 1.08 V and at fast and cold at 1.32 V. All paths met
-their limits there, as listed below. The clocks, comparator, loop1 and loop2
-benches and the passives-against-transistors crossings have not been run.
+Each block's shortest bench was run once at the five crossings of
+benches/crossings.toml with `make crossings` on 23 December 2026, on the
+schematic of every block (ota1 included). The crossings are fast and hot at
+1.08 V (fast_hot_low), fast and cold at 1.32 V (fast_cold_high), and each
+slow or fast corner with the opposite passives. Every block worked at every
+crossing and every figure below meets its limit. The thinnest margins are
+the early-to-late delay at fast_cold_high (1.03 ns against 1 ns) and the ota1
+common-mode error at fast_hot_low (18.1 mV against 20 mV).
+
+The clock, switch, comparator and VCMI figures are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - r_input_ohm
-     - r_x1_ohm
-     - r_adder_ohm
-     - r_ref_ohm
-   * - ff, 125 C, 1.08 V
-     - 704
-     - 2,127
-     - 3,470
-     - 370
-   * - ff, -40 C, 1.32 V
-     - 417
-     - 1,216
-     - 2,079
-     - 374
+     - Non-overlap (ns)
+     - Early to late (ns)
+     - Clock nodes, low / over VDD (mV)
+     - r_input / r_x1 / r_adder / r_ref (Ohm)
+     - Comparator delay (ns)
+     - VCMI (V), tail / input margin (mV)
+   * - fast_hot_low
+     - 2.98 to 3.00
+     - 1.27 to 1.32
+     - -32 / 22
+     - 704 / 2,127 / 3,470 / 370
+     - 0.52
+     - 0.356, 358 / 266
+   * - fast_cold_high
+     - 2.63 to 2.64
+     - 1.03 to 1.07
+     - -37 / 33
+     - 417 / 1,216 / 2,079 / 374
+     - 0.36
+     - 0.323, 553 / 279
+   * - slow_cold_bcs
+     - 3.55 to 3.56
+     - 1.67 to 1.74
+     - -39 / 47
+     - 1,846 / 7,368 / 14,743 / 630
+     - 1.16
+     - 0.311, 243 / 271
+   * - slow_hot_bcs
+     - 3.38 to 3.39
+     - 1.64 to 1.73
+     - -25 / 32
+     - 1,148 / 3,929 / 6,942 / 573
+     - 0.89
+     - 0.366, 253 / 278
+   * - fast_hot_wcs
+     - 3.39 to 3.40
+     - 1.30 to 1.35
+     - -39 / 23
+     - 498 / 1,403 / 2,312 / 371
+     - 0.37
+     - 0.368, 578 / 275
+
+The loop figures of both OTAs, PH1 / PH2, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota1 gain (dB)
+     - ota1 pm (deg)
+     - ota1 cm_pm (deg)
+     - ota1 CM error (mV)
+     - ota2 gain (dB)
+     - ota2 pm (deg)
+     - ota2 cm_pm (deg)
+     - ota2 CM error (mV)
+   * - fast_hot_low
+     - 50.2
+     - 74.1 / 78.2
+     - 109.1 / 106.2
+     - 18.1
+     - 49.4
+     - 74.1 / 78.8
+     - 104.7 / 101.7
+     - 16.0
+   * - fast_cold_high
+     - 66.9
+     - 67.0 / 69.7
+     - 98.2 / 96.2
+     - 4.6
+     - 56.7
+     - 56.2 / 64.2
+     - 101.2 / 97.8
+     - 0.7
+   * - slow_cold_bcs
+     - 66.9
+     - 67.5 / 70.2
+     - 104.2 / 100.2
+     - 4.3
+     - 57.8
+     - 61.1 / 68.9
+     - 106.5 / 101.7
+     - 3.6
+   * - slow_hot_bcs
+     - 57.6
+     - 63.2 / 68.2
+     - 109.4 / 105.8
+     - 13.0
+     - 52.5
+     - 67.4 / 73.8
+     - 106.7 / 103.3
+     - 6.5
+   * - fast_hot_wcs
+     - 51.1
+     - 74.2 / 78.5
+     - 105.6 / 102.9
+     - 4.8
+     - 49.7
+     - 74.7 / 79.4
+     - 102.9 / 99.5
+     - 4.4
 
 4. Whole-circuit runs with the restart library
 ==============================================

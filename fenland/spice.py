@@ -6,11 +6,12 @@
 The whole-circuit benches (modulator, startup) are command benches: they fill
 a plain deck from benches/, write their own .spiceinit, and run ngspice in
 their folder. The .spiceinit loads the kit's compiled models with one change:
-in place of the kit's psp103.osdi it loads build/restart/psp103_restart.osdi
-(restart/restart.c, built by `make restart`), which opens the kit's library
-unchanged and makes ngspice retry a rejected time step from the last accepted
-point instead of from the failed Newton iterate. The library prints its
-restore counts to the log when ngspice exits, and run() returns them.
+in place of the kit's psp103.osdi and r3_cmc.osdi it loads the restart
+libraries in build/restart (restart/restart.c, built by `make restart`), which
+open the kit's libraries unchanged and make ngspice retry a rejected time step
+from the last accepted point instead of from the failed Newton iterate. The
+libraries print their restore counts to the log when ngspice exits, and run()
+returns those of the MOS library.
 """
 
 import os
@@ -23,6 +24,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 RESTART = ROOT / "build" / "restart" / "psp103_restart.osdi"
 KIT_MODEL = "psp103.osdi"
 
+# every wrapped model of the kit: its file, its restart library, and the
+# variable that tells the library where the kit's file is
+WRAPPED = {
+    "psp103.osdi": (RESTART, "FENLAND_KIT_OSDI"),
+    "r3_cmc.osdi": (ROOT / "build" / "restart" / "r3_cmc_restart.osdi", "FENLAND_KIT_OSDI_R3"),
+}
+
 # ngspice 45 gives up on a transient time step after the load and solve of
 # iteration 101, without taking its result; the restart library writes the
 # accepted point back after the last load of that iteration, so an attempt
@@ -31,6 +39,7 @@ KIT_MODEL = "psp103.osdi"
 # gave up at 101 (design notes, "Stopped whole-circuit transients").
 RESTORE_FROM = 101
 
+RESISTOR_COUNTS = re.compile(r"^restart r3_cmc: \d+ attempts", re.MULTILINE)
 COUNTS = re.compile(r"^restart: (\d+) attempts, (\d+) restored after a rejected step, "
                     r"(\d+) restored at the end of iteration (\d+) or later$", re.MULTILINE)
 
@@ -54,22 +63,23 @@ def kit_osdi_folder(header):
 def write_spiceinit(folder, header, restart=True):
     """Write .spiceinit in folder; return the environment ngspice needs.
 
-    With restart=False the kit's own psp103.osdi is loaded, as plain decks
-    through signoff do.
+    With restart=False the kit's own compiled models are loaded, as plain
+    decks through signoff do.
     """
     osdi = kit_osdi_folder(header)
-    if restart and not RESTART.is_file():
-        raise SimulationError(f"{RESTART} is missing: run `make restart` first")
+    environment = dict(os.environ)
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
              f"setcs sourcepath = ( $sourcepath {ROOT} )"]
     for path in sorted(osdi.glob("*.osdi")):
-        if restart and path.name == KIT_MODEL:
-            lines.append(f"osdi {RESTART}")
+        if restart and path.name in WRAPPED:
+            library, variable = WRAPPED[path.name]
+            if not library.is_file():
+                raise SimulationError(f"{library} is missing: run `make restart` first")
+            lines.append(f"osdi {library}")
+            environment[variable] = str(path)
         else:
             lines.append(f"osdi {path}")
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ)
-    environment["FENLAND_KIT_OSDI"] = str(osdi / KIT_MODEL)
     environment["FENLAND_RESTART_ITER"] = str(RESTORE_FROM)
     return environment
 
@@ -103,8 +113,8 @@ def check_log(log, restart=True):
         if sign in log.lower():
             raise SimulationError(f"the transient stopped ('{sign}')")
     counts = restore_counts(log)
-    if restart and counts is None:
-        raise SimulationError("the restart library printed no counts")
+    if restart and (counts is None or not RESISTOR_COUNTS.search(log)):
+        raise SimulationError("a restart library printed no counts")
     return counts
 
 

@@ -1,5 +1,5 @@
 /* ===========================================================================
- * restart.c  restart library around the kit's psp103.osdi
+ * restart.c  restart library around a compiled model of the kit
  * ===========================================================================
  *
  * ngspice loads this library with `osdi` in place of the kit's psp103.osdi.
@@ -22,6 +22,13 @@
  * so one Newton failure ends a whole-circuit transient (design notes,
  * "Stopped whole-circuit transients"). The model equations are not touched:
  * a run with no rejected step is bit-identical with and without the library.
+ *
+ * The same source is built once for each compiled model of the kit that the
+ * whole-circuit decks load: psp103.osdi (the sg13_lv MOS) by default, and
+ * r3_cmc.osdi (the rppd resistors) with KIT_NAME, KIT_FILE, KIT_ENV and
+ * KIT_TAG set by the Makefile. Each copy keeps the nodes that its own
+ * instances map, the resistors' internal nodes among them, which are
+ * numbered after every MOS node.
  *
  * setup_model is wrapped only to pass ngspice's log callback on to the kit's
  * library. The counts of restores are printed to stderr at exit, and with
@@ -100,7 +107,12 @@ typedef struct {
     void (*load_jacobian_tran)(void *, void *, double);
 } Descriptor;
 
+#ifndef KIT_NAME
 #define KIT_NAME "PSP103VA"
+#define KIT_FILE "psp103.osdi"
+#define KIT_ENV "FENLAND_KIT_OSDI"
+#define KIT_TAG "restart"
+#endif
 #define KIT_MAJOR 0
 #define KIT_MINOR 4
 #define KIT_DESCRIPTOR_SIZE 360
@@ -149,7 +161,7 @@ static unsigned long count_attempts, count_rejected, count_iteration;
 
 static void fail(const char *what)
 {
-    fprintf(stderr, "restart: %s\n", what);
+    fprintf(stderr, KIT_TAG ": %s\n", what);
     fflush(stderr);
     exit(1);
 }
@@ -229,7 +241,7 @@ static uint32_t eval(void *handle, void *inst, void *model, SimInfo *info)
                 count_rejected++;
             }
             if (debug)
-                fprintf(stderr, "restart: attempt at %.6e rejected after %u iterations, retry at %.6e\n",
+                fprintf(stderr, KIT_TAG ": attempt at %.6e rejected after %u iterations, retry at %.6e\n",
                         attempt_time, iteration, info->abstime);
         } else {
             keep(info->prev_solve);
@@ -268,9 +280,9 @@ static void load_spice_rhs_tran(void *inst, void *model, double *dst,
  * ------------------------------------------------------------------------- */
 __attribute__((constructor)) static void load_kit(void)
 {
-    const char *path = getenv("FENLAND_KIT_OSDI");
+    const char *path = getenv(KIT_ENV);
     if (!path || !*path)
-        fail("FENLAND_KIT_OSDI, the path of the kit's psp103.osdi, is not set");
+        fail(KIT_ENV ", the path of the kit's " KIT_FILE ", is not set");
     const char *from = getenv("FENLAND_RESTART_ITER");
     if (from && *from) {
         char *end;
@@ -283,7 +295,7 @@ __attribute__((constructor)) static void load_kit(void)
     debug = getenv("FENLAND_RESTART_DEBUG") != NULL;
     void *handle = dlopen(path, RTLD_NOW | RTLD_LOCAL);
     if (!handle) {
-        fprintf(stderr, "restart: cannot open %s: %s\n", path, dlerror());
+        fprintf(stderr, KIT_TAG ": cannot open %s: %s\n", path, dlerror());
         exit(1);
     }
     OSDI_VERSION_MAJOR = *(uint32_t *)symbol(handle, "OSDI_VERSION_MAJOR");
@@ -292,7 +304,7 @@ __attribute__((constructor)) static void load_kit(void)
     OSDI_DESCRIPTOR_SIZE = *(uint32_t *)symbol(handle, "OSDI_DESCRIPTOR_SIZE");
     if (OSDI_VERSION_MAJOR != KIT_MAJOR || OSDI_VERSION_MINOR != KIT_MINOR ||
         OSDI_NUM_DESCRIPTORS != 1 || OSDI_DESCRIPTOR_SIZE != KIT_DESCRIPTOR_SIZE) {
-        fprintf(stderr, "restart: %s is OSDI %u.%u with %u descriptors of %u bytes; "
+        fprintf(stderr, KIT_TAG ": %s is OSDI %u.%u with %u descriptors of %u bytes; "
                 "this library knows OSDI 0.4 with one of 360\n", path,
                 OSDI_VERSION_MAJOR, OSDI_VERSION_MINOR, OSDI_NUM_DESCRIPTORS,
                 OSDI_DESCRIPTOR_SIZE);
@@ -309,7 +321,7 @@ __attribute__((constructor)) static void load_kit(void)
 
     memcpy(&kit, OSDI_DESCRIPTORS, sizeof kit);
     if (!kit.name || strcmp(kit.name, KIT_NAME) != 0) {
-        fprintf(stderr, "restart: %s describes %s, not %s\n", path,
+        fprintf(stderr, KIT_TAG ": %s describes %s, not %s\n", path,
                 kit.name ? kit.name : "no device", KIT_NAME);
         exit(1);
     }
@@ -321,7 +333,7 @@ __attribute__((constructor)) static void load_kit(void)
 
 __attribute__((destructor)) static void report(void)
 {
-    fprintf(stderr, "restart: %lu attempts, %lu restored after a rejected step, "
+    fprintf(stderr, KIT_TAG ": %lu attempts, %lu restored after a rejected step, "
             "%lu restored at the end of iteration %u or later\n",
             count_attempts, count_rejected, count_iteration, restore_from);
     fflush(stderr);

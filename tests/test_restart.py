@@ -1,12 +1,14 @@
 # ============================================================================
-# test_restart.py  the restart library around the kit's psp103.osdi
+# test_restart.py  the restart libraries around the kit's compiled models
 # ============================================================================
-"""The restart library (restart/restart.c) and its use by the benches.
+"""The restart libraries (restart/restart.c) and their use by the benches.
 
-- A short inverter transient is bit-identical with and without the library.
-- The short modulator run at tt, -0.5 FS, 12 cycles (2 us), which stops with
-  'timestep too small' at 1.26 us on the kit's own psp103.osdi, completes
-  with the library, which restores at least once at the end of iteration 101.
+- A short transient of two inverters and an rppd resistor is bit-identical
+  with and without the libraries.
+- The short modulator run at tt, -0.5 FS, 12 cycles (2 us) of the first-cut
+  leaf cells (tests/cases/first_cut_cells.sp), which stops with 'timestep
+  too small' at 1.26 us on the kit's own psp103.osdi, completes with the
+  library, which restores at least once at the end of iteration 101.
 - The library stops loudly without the kit's path, and the log checks fail
   on a stopped transient or missing counts.
 
@@ -26,7 +28,6 @@ from fenland import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).parent / "cases"
-LEAVES = ["bias", "clockgen", "insw", "ota1", "ota2", "comparator", "dacdrv"]
 
 
 def pdk_root():
@@ -54,10 +55,9 @@ def tt_header(folder):
 
 
 def leaf_netlist(folder):
-    """The leaf cells of the schematic in one netlist."""
+    """The first-cut leaf cells, whose short run is known to stop."""
     path = folder / "cells.spice"
-    path.write_text("".join((ROOT / "cells" / f"{cell}.sp").read_text() + "\n"
-                            for cell in LEAVES))
+    path.write_text((CASES / "first_cut_cells.sp").read_text())
     return path
 
 
@@ -77,6 +77,7 @@ def test_inverter_bit_identical(tmp_path):
     assert none is None
     assert counts["attempts"] > 1000
     assert counts["rejected"] == 0 and counts["iteration"] == 0
+    assert "restart r3_cmc: " in (tmp_path / "restart" / "ngspice.log").read_text()
     assert len(kit) > 100_000
     assert kit == wrapped
 
@@ -137,7 +138,10 @@ def test_library_refuses_another_model(tmp_path):
 
 
 COUNTS = ("restart: 3110 attempts, 591 restored after a rejected step, "
-          "2 restored at the end of iteration 101 or later\n")
+          "2 restored at the end of iteration 101 or later\n"
+          "restart r3_cmc: 3110 attempts, 591 restored after a rejected step, "
+          "0 restored at the end of iteration 101 or later\n")
+MOS_COUNTS = COUNTS.splitlines()[0] + "\n"
 
 
 def test_log_counts_read():
@@ -151,6 +155,7 @@ def test_log_counts_read():
     "Warning: Transient op failed\n" + COUNTS,
     "ngspice-45 done\n",
     "ngspice-45 done\nrestart: 3110 attempts, garbled\n",
+    "ngspice-45 done\n" + MOS_COUNTS,
 ])
 def test_log_stopped_or_without_counts_fails(log):
     with pytest.raises(spice.SimulationError):

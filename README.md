@@ -104,15 +104,17 @@ and the restart library) and run the modulator at tt on one DC input
     make test
 
 The test command of the project, which CI runs, is `make check`: the pytest
-tests, then `signoff run signoff/modulator.toml` whole. `signoff` is a tool
+tests, then `make layout` and `signoff run` whole on signoff/modulator.toml
+and on signoff/ota1.toml. `signoff` is a tool
 that the project needs. Its last line alone says whether the design is
 signed off, and only SIGNOFF PASS is. SIGNOFF OPEN means that every failure
 is listed in signoff/pending, which CI prints first.
 
 Other make targets: `make tables` rebuilds the gm/ID and delay tables in
 sizing/, `make sim BENCH=loop1 CORNER=slow_hot` runs one bench at one
-corner, and `make crossings` runs each block's shortest bench at the corner
-crossings of benches/crossings.toml.
+corner, `make layout` draws ota1 into build/gds/ota1.gds, and `make
+crossings` runs each block's shortest bench at the corner crossings of
+benches/crossings.toml.
 
 ## 5. Run time
 
@@ -138,20 +140,22 @@ of pad and board capacitance beside its 100 Ohm source.
 
 These two benches are command benches (benches/modulator.py and
 benches/startup.py) that fill a plain deck (benches/modulator_deck.sp,
-benches/startup_deck.sp) and run it with a restart library in place of the
-kit's psp103.osdi. Without it, ngspice retries a rejected time step of the
-OSDI MOS devices from the failed Newton iterate, which gives NaN, so the
-first Newton failure at a regenerative flip ended the run. The library,
-restart/restart.c, opens the kit's library unchanged and restores the last
-accepted point for the retry; `make restart` builds it, and every target
-that simulates builds it first. Each whole-circuit log ends with the
+benches/startup_deck.sp) and run it with restart libraries in place of the
+kit's psp103.osdi and r3_cmc.osdi. Without them, ngspice retries a rejected
+time step of the OSDI devices from the failed Newton iterate, which gives
+NaN, so the first Newton failure at a regenerative flip ended the run. The
+libraries, both built from restart/restart.c, open the kit's libraries
+unchanged and restore the last accepted point for the retry; `make restart`
+builds them, and every target that simulates builds them first. Each whole-circuit log ends with the
 library's restore counts, which the benches print as restored_rejected and
 restored_iteration. The design notes ("Stopped whole-circuit transients")
 give the cause and the fix.
 
 ## 6. Packages
 
-The tests need numpy and pytest from PyPI (requirements.txt), and the
-restart library needs gcc and the C library headers (Debian's gcc and
-libc6-dev). ngspice 45, the IHP SG13G2 kit and `signoff` must already be
-installed; .ci/run checks for them and installs the rest.
+The tests need numpy and pytest from PyPI, and the layout script gdstk
+(requirements.txt). The layout script also runs the kit's device PCells in
+a Python that has KLayout's module, named by $PYTHON_EXE. The restart
+libraries need gcc and the C library headers (Debian's gcc and libc6-dev).
+ngspice 45, the IHP SG13G2 kit, KLayout's Python and `signoff` must already
+be installed; .ci/run checks for them and installs the rest.
