@@ -555,3 +555,114 @@ iteration 101. At tt the common modes hold from 3.68 us and BS toggles at
 because a common mode ends outside the 30 mV band: x2 at 41 mV (slow_cold)
 and 36 mV (slow_hot) below VCM, x1 at 105 mV (fast_hot) above it, as F5 found.
 That row stays in signoff/pending for the CMFB work.
+
+5. Corners, mismatch and the drawn ota1
+=======================================
+
+The rows of the specification and the project rows after the fixes above
+are listed below, from `signoff sim` runs of each bench at the four corners
+on 23 December 2026 with ota1 extracted from layout/ota1.py, the other
+blocks on the schematic. The sign-off run of .ci/run on commit 7cb8c7a
+repeats them (README, section 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - dc_tracking, -0.5 / +0.5 FS (% FS)
+     - 1
+     - 0.3906 / 0.3906
+     - 0.0000 / 0.0000
+     - 0.0000 / 0.0000
+     - 0.0000 / 0.3906
+   * - startup (us)
+     - 20
+     - 3.095
+     - no figure
+     - 18.929
+     - no figure
+   * - noise (uVrms)
+     - 12
+     - 19.750
+     - 17.110
+     - 23.655
+     - 22.545
+   * - settling, edge 1 / -1 (ns)
+     - 70
+     - 76.203 / 73.532
+     - 76.181 / 76.042
+     - 77.271 / 77.145
+     - 68.418 / 64.281
+   * - slew_ratio_ota1
+     - 4
+     - 7.27
+     - 8.15
+     - 4.60
+     - 3.88
+   * - slew_ratio_ota2
+     - 4
+     - 5.99
+     - 7.57
+     - 4.83
+     - 4.21
+   * - gain_ota1, PH1 (dB)
+     - 46
+     - 63.1
+     - 66.9
+     - 57.6
+     - 51.1
+   * - pm_ota1, PH1 / PH2 (deg)
+     - 55
+     - 57.1 / 61.7
+     - 67.5 / 70.2
+     - 63.2 / 68.2
+     - 74.2 / 78.5
+   * - gain_ota2, PH1 (dB)
+     - 46
+     - 55.0
+     - 57.8
+     - 52.5
+     - 49.7
+   * - pm_ota2, PH1 / PH2 (deg)
+     - 55
+     - 63.6 / 70.4
+     - 64.2 / 71.7
+     - 70.1 / 76.0
+     - 72.2 / 77.3
+   * - cm_error_ota1 / ota2 (mV)
+     - 20
+     - 6.3 / 1.7
+     - 4.2 / 3.6
+     - 13.1 / 6.5
+     - 4.9 / 4.4
+
+The startup runs at slow_cold and fast_hot give no figure. Their common
+modes, averaged over a cycle, hold within 26 mV of VCM from about 4 us on at
+every corner, but read on the rising edge of CLK, as the bench reads them,
+x2 ends 32.1 mV above VCM at slow_cold and the fast_hot common modes leave
+the 30 mV band until the end of the run.
+
+Over the 8 mismatch samples at tt, slew_ratio_mismatch reads 6.93 to 9.19
+(met). pm_ota1_mismatch reads 52.25 to 68.90 degrees in PH1 and 57.16 to
+72.13 in PH2 on seven samples, and sample 6 gives no figure because its
+outputs sit 24.3 mV from VCM. On the same samples the ota1 common-mode error
+reaches 15.7 mV elsewhere. Two of eight loop2 samples at tt are voided the
+same way (20.0 and 25.7 mV).
+
+ota1 is drawn by layout/ota1.py (doc/ota1_layout.png, written from
+build/gds/ota1.gds by layout/plot.py). `signoff run signoff/ota1.toml` found
+no DRC error, an LVS match of 48 devices and 13 ports, 56,924 um2 and about
+1.4 pF of wiring. Its own row, the PH2 phase margin in a fixed Cs1 and Cf1
+network (benches/ota1_loop.sp), reads 61.10, 65.59, 64.44 and 72.80 degrees
+extracted at tt, slow_cold, slow_hot and fast_hot, against 66.84, 70.90,
+69.51 and 76.14 on the schematic, with 100 fF sense capacitors in the CMFB.
+The planted layout fault (a missing TopVia1 under every capacitor's top
+plate) is caught by LVS, and the planted circuit fault (shunts of 42 fingers
+in place of 36 in both the netlist and the layout) drops gain_ota1 to
+41.5 dB at slow_cold.
+

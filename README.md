@@ -53,45 +53,58 @@ is captured on the rising edge.
 
 ## 3. Results
 
-Every figure below comes from the schematic (every leaf block as
-transistors, parents with estimated wire loads), from the sign-off run
-`signoff run signoff/modulator.toml` of .ci/run in a clean clone of commit
-7eaf452 with an empty HOME on 23 December 2026 (SIGNOFF OPEN), unless the
-row names another run. The worst corner is given with the limit. Rows not
+Every figure below comes from the sign-off run `signoff run` of .ci/run in a
+clean clone of commit 7cb8c7a with an empty HOME on 23 December 2026
+(SIGNOFF OPEN), unless the row names another run. ota1 is simulated from
+its extracted layout in every bench; the other blocks are schematics with
+estimated wire loads. The worst corner is given with the limit. Rows not
 met stand in signoff/pending.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_typical, DC transfer at five inputs (% FS) | 1 | 0.0000 at all five inputs | tt | met |
-| dc_tracking (% FS) | 1 | 0.7812 | slow_hot, -0.5 and +0.5 FS | met |
-| power (mW) | 0.7 | 0.24027 (0.25742 at 0 FS, in the function_typical runs) | tt, -0.5 FS | met |
-| startup (us) | 20 | 3.928 at tt; no figure at the other corners: a common mode ends 36 to 105 mV from VCM | slow_cold, slow_hot, fast_hot | open |
-| noise, .noise estimate (uVrms) | 12 | 23.689 | slow_hot | open |
-| settling (ns) | 70 | 77.362 | slow_cold, edge = 1 | open |
-| slew_ratio_ota1 | 4 | 2.6399 | slow_hot | open |
-| slew_ratio_ota2 | 4 | 2.6772 | slow_hot | open |
-| slew_ratio_mismatch, 8 samples | 4 | 4.2189 | tt, sample 8 | met |
-| gain_ota1 (dB) | 46 | 52.373 | fast_hot, PH1 | met |
-| pm_ota1 (deg) | 55 | 56.385 | tt, PH1 | met |
-| cm_pm_ota1 (deg) | 55 | 101.91 | tt, PH2 | met |
-| gain_ota2 (dB) | 46 | 49.53 | slow_hot, PH1 | met |
-| pm_ota2 (deg) | 55 | 60.256 | tt, PH1 | met |
-| cm_pm_ota2 (deg) | 55 | 102.51 | tt, PH2 | met |
-| bs_after_clk_fall, project row (ns) | 0 | 0.9841 | fast_hot | met |
-| bs_capture_margin, project row (ns) | 40 | 80.781 | slow_cold | met |
+| function_typical, DC transfer at five inputs (% FS) | 1 | 0.3906 | tt, -0.5 and +0.5 FS | met |
+| dc_tracking (% FS) | 1 | 0.3906 | tt and fast_hot | met |
+| power (mW) | 0.7 | 0.28839 (0.30999 at 0 FS, in the function_typical runs) | tt, -0.5 FS | met |
+| startup (us) | 20 | 3.095 at tt and 18.929 at slow_hot; no figure at slow_cold and fast_hot | slow_cold, fast_hot | open |
+| noise, .noise estimate (uVrms) | 12 | 23.655 | slow_hot | open |
+| settling (ns) | 70 | 77.271 | slow_hot, edge = 1 | open |
+| slew_ratio_ota1 | 4 | 3.876 | fast_hot | open |
+| slew_ratio_ota2 | 4 | 4.207 | fast_hot | met |
+| slew_ratio_mismatch, 8 samples | 4 | 6.934 | tt, sample 2 | met |
+| gain_ota1 (dB) | 46 | 51.054 | fast_hot, PH1 | met |
+| pm_ota1 (deg) | 55 | 57.124 | tt, PH1 | met |
+| cm_pm_ota1 (deg) | 55 | 99.519 | tt, PH2 | met |
+| gain_ota2 (dB) | 46 | 49.678 | fast_hot, PH1 | met |
+| pm_ota2 (deg) | 55 | 63.573 | tt, PH1 | met |
+| cm_pm_ota2 (deg) | 55 | 99.576 | tt, PH2 | met |
+| pm_ota1_mismatch, project row, 8 samples (deg) | 55 | 52.25; sample 6 gives no figure | tt, PH1 | open |
+| cm_error_ota1 / cm_error_ota2, project rows (mV) | 20 | 13.068 / 6.520 | slow_hot | met |
+| vcmi_margin_tail / vcmi_margin_input, project rows (mV) | 100 | 242.77 / 270.69 | slow_cold | met |
+| vcmi_recovery, project row (ns) | 30 | 24.063 | slow_hot | met |
+| clock_node_low / clock_node_high, project rows (V) | -0.05 / 0.05 | -0.039 / 0.047 | slow_cold | met |
+| bs_after_clk_fall, project row (ns) | 0 | 0.94 | fast_hot | met |
+| bs_capture_margin, project row (ns) | 40 | 80.93 | slow_cold | met |
 | sndr, sndr_stretch, model_agreement | 80 dB, 86 dB, 0.5% FS | not built | | open: the model is later work |
 
-The eleven whole-modulator points of that run, with the restart library's
-restore counts, are listed in doc/design_review.rst (section 4). At
-slow_hot the bit-stream mean is 0.492188 against 0.5, two bits of 512 away
-from the exact answer that the ideal loop gives there ("Design review of
-the architecture", section 7).
+The rows of ota1 alone, from the same run of signoff/ota1.toml on its
+extracted layout and from `signoff sim signoff/ota1.toml ota1_loop
+--schematic` on the same day, are listed below.
 
-The noise figure is a .noise estimate of ota1 referred to its own
-differential input, plus kT/C of Cs1 at the corner's temperature. The
-switch paths near mid-rail and the comparator delay at slow_cold are
-recorded in doc/design_review.rst, and each failure met while designing in
-doc/design_notes.rst.
+| row | limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| pm_ota1_ph2, extracted (deg) | 55 | 61.10 | 65.59 | 64.44 | 72.80 |
+| pm_ota1_ph2, schematic (deg) | 55 | 66.84 | 70.90 | 69.51 | 76.14 |
+
+The drawn ota1 (doc/ota1_layout.png, written by layout/plot.py) has no DRC
+error and matches its schematic in LVS (48 devices, 13 ports). The planted
+layout fault is caught by LVS, and the planted circuit fault by gain_ota1.
+
+The eleven whole-modulator points of that run, with the restore counts of
+the restart libraries, the crossings and every review finding with its run
+are in doc/design_review.rst. The noise figure is a .noise estimate of ota1
+referred to its own differential input, plus kT/C of Cs1 at the corner's
+temperature. Each failure met while designing, and the attempts behind the
+open rows, are in doc/design_notes.rst.
 
 ## 4. Set-up and use
 
