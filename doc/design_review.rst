@@ -563,7 +563,7 @@ The rows of the specification and the project rows after the fixes above
 are listed below, from `signoff sim` runs of each bench at the four corners
 on 23 December 2026 with ota1 extracted from layout/ota1.py, the other
 blocks on the schematic. The sign-off run of .ci/run on commit 7cb8c7a
-repeats them (README, section 3).
+gave the same block figures but ended SIGNOFF FAIL (README, section 3).
 
 .. list-table::
    :header-rows: 1

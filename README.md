@@ -53,9 +53,13 @@ is captured on the rising edge.
 
 ## 3. Results
 
-Every figure below comes from the sign-off run `signoff run` of .ci/run in a
-clean clone of commit 7cb8c7a with an empty HOME on 23 December 2026
-(SIGNOFF OPEN), unless the row names another run. ota1 is simulated from
+Every figure below comes from `signoff sim` runs of each bench at the four
+corners on 23 December 2026, on the cells of commit 7cb8c7a, unless the row
+names another run. The .ci/run of that commit in a clean clone ended
+SIGNOFF FAIL after 79.5 minutes: the modulator transients ran out of their
+45-minute limit while 15 simulations shared eight cores, and the planted
+circuit fault voided three loop1 runs instead of failing them. The limit is
+now 90 minutes; the fault is not mended and CI has not been rerun. ota1 is simulated from
 its extracted layout in every bench; the other blocks are schematics with
 estimated wire loads. The worst corner is given with the limit. Rows not
 met stand in signoff/pending.
