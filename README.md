@@ -90,9 +90,11 @@ met stand in signoff/pending.
 | bs_capture_margin, project row (ns) | 40 | 80.93 | slow_cold | met |
 | sndr, sndr_stretch, model_agreement | 80 dB, 86 dB, 0.5% FS | not built | | open: the model is later work |
 
-The rows of ota1 alone, from the same run of signoff/ota1.toml on its
-extracted layout and from `signoff sim signoff/ota1.toml ota1_loop
---schematic` on the same day, are listed below.
+The rows of ota1 alone are listed below. They come from `signoff run
+signoff/ota1.toml` and `signoff sim signoff/ota1.toml ota1_loop --schematic`
+on the same day, run before the CMFB sense capacitors grew from 100 to
+400 fF. The .ci/run of 7cb8c7a passed this row on the final layout, but its
+figures were not read.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
