@@ -6,6 +6,17 @@ loop1: differential and common-mode loop gain of ota1 in the first integrator
 .include cells/integrator2.sp
 .include cells/adder.sp
 .param phase = 2
+.param inj = 0
+
+* inj picks the AC run: 1 and 2 inject voltage and current at the loop break,
+* 3 and 4 drive the common-mode two-port from the CMFB node and from the
+* outputs. The control block reloads the circuit for each run (alterparam
+* and reset keep the mismatch sample), because an operating point begun from
+* the previous AC solution did not converge in some slow_cold samples, and
+* the transient operating point that ngspice then falls back to ends far from
+* DC with the 1 F and 1e12 H parts. rshunt (1 Tohm from every node) and ports
+* tied through 1 Ohm rather than 1 mOhm cut the failures further.
+.option rshunt=1e12
 
 * switches follow the phase
 .param ph1v = {phase == 1 ? vdd : 0}
@@ -46,10 +57,10 @@ xota   vdd 0 vbp1 vcm gp gn outp outn ph1 ph1b ph2 ph2b cmfb ota1
 * ----------------------------------------------------------------------------
 * Loop breaks at the OTA gates
 * ----------------------------------------------------------------------------
-vtp    gp     np     dc 0 ac 0
-vtn    gn     nn     dc 0 ac 0
-itp    0      gp     dc 0 ac 0
-itn    0      gn     dc 0 ac 0
+vtp    gp     np     dc 0 ac {inj == 1 ? 0.5 : 0}
+vtn    gn     nn     dc 0 ac {inj == 1 ? -0.5 : 0}
+itp    0      gp     dc 0 ac {inj == 2 ? 0.5 : 0}
+itn    0      gn     dc 0 ac {inj == 2 ? -0.5 : 0}
 
 * ----------------------------------------------------------------------------
 * DC loops, open above a few hertz
@@ -66,13 +77,13 @@ lcm    cmfb   cmref  1e12
 * CMFB port and output common-mode port, shorted to AC ground only in the
 * two-port runs
 ccf    cmfb   cfa    1
-rcf    cfa    cfs    1e15
-vcf    cfs    0      dc 0 ac 0
+rcf    cfa    cfs    {inj >= 3 ? 1 : 1e15}
+vcf    cfs    0      dc 0 ac {inj == 3 ? 1 : 0}
 cop    outp   opa    1
-rop    opa    ocs    1e15
+rop    opa    ocs    {inj >= 3 ? 1 : 1e15}
 con    outn   ona    1
-ron    ona    ocs    1e15
-voc    ocs    0      dc 0 ac 0
+ron    ona    ocs    {inj >= 3 ? 1 : 1e15}
+voc    ocs    0      dc 0 ac {inj == 4 ? 1 : 0}
 
 * ----------------------------------------------------------------------------
 * Network halves from the parents' sizes
@@ -188,29 +199,23 @@ if abs(vout_p - vcm_set) > 0.02 | abs(vout_n - vcm_set) > 0.02
 else
 
 * differential loop, voltage injection
-  alter vtp acmag = 0.5
-  alter vtn acmag = -0.5
+  alterparam inj = 1
+  reset
   ac dec 40 10 2g
 
 * differential loop, current injection
-  alter vtp acmag = 0
-  alter vtn acmag = 0
-  alter itp acmag = 0.5
-  alter itn acmag = -0.5
+  alterparam inj = 2
+  reset
   ac dec 40 10 2g
 
 * common-mode two-port, CMFB driven
-  alter itp acmag = 0
-  alter itn acmag = 0
-  alter rcf = 1e-3
-  alter rop = 1e-3
-  alter ron = 1e-3
-  alter vcf acmag = 1
+  alterparam inj = 3
+  reset
   ac dec 40 10 2g
 
 * common-mode two-port, outputs driven
-  alter vcf acmag = 0
-  alter voc acmag = 1
+  alterparam inj = 4
+  reset
   ac dec 40 10 2g
 
 * Middlebrook double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)

@@ -175,6 +175,13 @@ candidates is committed except the last.
      - not run
      - 3.75 (fast_hot)
      - 49.4 (slow_cold, PH1)
+   * - 7
+     - Attempt 4 with the control diodes and shunts in 1/1 um units in
+       place of 0.5/0.5 um (same W/L, four times the area)
+     - 59.9 to 77.2 (schematic)
+     - 12.4 (slow_cold) to 16.9 (fast_hot), schematic
+     - 3.74 (fast_hot, extracted), 3.80 (schematic)
+     - 66.7 or more (extracted)
 
 The settling tail at the slow corners decays with about 12 ns and moves
 little with the crossover, while the tt and fast_hot corners follow it. The
@@ -182,6 +189,104 @@ noise is set by the control diodes and shunts, whose area loads the node of
 the cross-coupled path, and by the rest current, which the slew ratio keeps
 small. The rows noise, settling and slew_ratio_ota1 stay in signoff/pending
 with the figures of attempt 4.
+
+Attempt 7 was drawn, passed DRC and LVS (73,737 um2) and met
+pm_ota1_mismatch, but it is not committed: it starves the class-AB rest
+current. With 1 um shunts the mirror diode of ota1 rests at 0.023 uA at
+slow_cold and 0.075 uA at tt (attempt 4: 0.140 and 0.234 uA), and the
+output device at 0.35 and 1.26 uA (attempt 4: 1.97 and 3.71 uA), read from
+the schematic loop1 operating point in PH1. The loop crossover at slow_cold
+fell from 5.7 MHz to 1.3 to 1.5 MHz, so the better margin and noise come
+partly from a stage that is near class B at rest. Its startup run gave
+13.6 us at slow_hot and 23.8 us at fast_hot, and at tt x1 ended 48 mV above
+VCM. The rest current as a set share of its branch (design review F4) is
+the repair this needs.
+
+The project row pm_ota1_mismatch (8 samples at tt, both phases) read, in
+`signoff sim ... loop1 --corner tt` runs on 23 December 2026:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst phase margin over the samples (deg)
+     - Samples voided (an output more than 20 mV from VCM)
+   * - 4 (landed)
+     - 52.25 extracted, 51.86 schematic (PH1)
+     - 1 of 8 (24.3 mV)
+   * - 5
+     - 52.64 schematic (PH1)
+     - none
+   * - 6
+     - 40.38 schematic (PH1)
+     - none
+   * - 7
+     - 56.68 extracted, 61.51 schematic (PH1)
+     - none
+
+The row stays in signoff/pending with the figure of attempt 4.
+
+2.11 Common mode at the sampling edge during startup
+----------------------------------------------------
+The startup bench reads both integrator output common modes once a cycle, on
+the rising edge of CLK, where the next stage has just sampled them. Over
+the runs below the row was met at two corners at most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 1
+     - CMFB rest level from a share of the tail, ota1 schematic
+     - 3.928 us
+     - x2 ends 41 mV below VCM
+     - x2 ends 36 mV below
+     - x1 ends 105 mV above
+   * - 2
+     - Rest level from output-stage replicas (2.9), 100 fF sense caps, ota1
+       schematic
+     - 3.595 us
+     - x1 ends 34 mV below
+     - x2 ends 34 mV below
+     - 3.094 us
+   * - 3
+     - As 2 with ota1 extracted
+     - BS toggles once after the common modes settle
+     - x2 ends 37 mV above
+     - 18.929 us
+     - BS toggles once
+   * - 4
+     - As 3 with 400 fF sense caps (landed; sign-off run of commit 7cb8c7a)
+     - 3.095 us
+     - x2 ends 32.1 mV above
+     - 18.929 us
+     - BS toggles 0 times
+   * - 5
+     - Attempt 7 of 2.10, extracted
+     - x1 ends 48 mV above
+     - x2 ends 30 mV above
+     - 13.595 us
+     - 23.761 us
+
+What the runs of attempt 4 show (waveforms of that sign-off run, read
+here with a short script): averaged over a cycle, both common modes are
+within 26 mV of VCM from about 4 us on, but read on the sampling edge they
+alternate with the bit stream, x1 at slow_cold going +37, -30, +25, -10 mV
+on successive edges and x2 +4 to +36 mV. Within each PH2 the x1 common mode
+is first kicked about 100 mV low and then recovers through the CMFB loop,
+whose crossover (loop1, extracted, PH2) is 1.6 MHz at slow_cold, a time
+constant of about 100 ns against a half period of 83 ns; the crossover is
+3.5 MHz at tt and 8.1 MHz at fast_hot. A CMFB transconductor of half the
+length, or three times the width at the same current (with its rest diode
+scaled alike), raised that crossover by only 17 to 20% (loop1, schematic,
+slow_cold and tt), because the current it carries is fixed by the rest
+level. The source of the kick at the start of PH2 was not isolated. The
+row stays in signoff/pending.
 
 3. Clocks, comparator and DAC driver
 ====================================
@@ -316,6 +421,26 @@ output) and the modulator at tt, -0.5 FS for 12 cycles: on the kit's library
 it stops at 1.26 us, and with the restart library it completes. Run by hand
 with signoff's tt header on 23 December 2026, that case needed 2 restores
 after iteration 101 and 591 after rejected steps.
+
+4.8 Loop bench operating point after an AC run
+----------------------------------------------
+The loop decks ran four AC analyses on one circuit, changing source
+magnitudes and port resistors with alter between them. In some mismatch
+samples at slow_cold, and at slow_cold PH2 in the copy with a planted
+fault, the operating point of the second or a later AC run did not
+converge (gmin and source stepping failed), and ngspice fell back to a
+transient operating point, which the 1 F port capacitors and the 1e12 H DC
+loops leave far from DC: the run then read a crossover of 1.1 to 1.3 MHz
+in place of 5.7 MHz, or stopped. A first operating point of the same
+circuit converged, so the later ones had been started from the previous AC
+solution. Each AC run now begins from a reloaded circuit (alterparam and
+reset, which keep the mismatch sample), with the magnitudes and port
+resistors as parameters, rshunt = 1e12 and the AC ports tied through
+1 Ohm rather than 1 mOhm, in both loop decks. Against the sign-off run of commit 7cb8c7a, the loop1
+figures at every corner and on the tt samples moved by less than 0.01 dB,
+0.01 degree and 0.001 mV. One run is still
+left to the transient fallback: slow_cold, PH2, mismatch sample 5, which
+the sign-off does not run (its mismatch rows are at tt).
 
 4.7 Resistor models outside the restart library
 -----------------------------------------------

@@ -207,8 +207,11 @@ signoff/pending.
        slew ratio below 4 at the hot corners. The landed shunt ratio is
        36/8, which leaves 1 to 4% over corners.
      - The project row pm_ota1_mismatch (8 samples at tt, both phases):
-       53.03 degrees against 55, pending. The settling row: 73.3 to
-       77.6 ns (schematic), pending.
+       52.25 degrees against 55 (extracted), pending after four attempts
+       (design notes, "Noise, settling and slew of ota1"); the one that met
+       it, shunts and control diodes of 1/1 um, starved the rest current to
+       0.023 uA in the mirror diode at slow_cold and was not committed. The
+       settling row: 73.3 to 77.6 ns (schematic), pending.
    * - F5
      - The output common mode of ota1 ended 103 mV above VCM at fast_hot
        and that of ota2 36 mV below at slow_hot.
@@ -278,7 +281,8 @@ signoff/pending.
        error unless both outputs are within 20 mV of VCM.
      - loop1, loop2 and noise at every corner and on the mismatch samples,
        whose voided runs show the check working (2 of 8 loop2 samples at
-       tt are voided, section 5).
+       tt are voided, section 5). The loop decks reload the circuit before
+       each of their four AC runs (row W1).
    * - G5
      - Startup as a plain deck stops at the first Newton failure, and CI
        cannot meet its 30 minute aim with 11 transients.
@@ -286,6 +290,55 @@ signoff/pending.
      - Startup is a command bench with the restart libraries. CI keeps the
        11 points.
      - The startup row; the README's measured CI time.
+
+The runs of this work gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - In the loop decks the operating point of an AC run begun from the
+       previous AC solution did not converge in some slow_cold cases; the
+       transient operating point that ngspice fell back to read a crossover
+       of 1.1 to 1.3 MHz in place of 5.7 MHz, or the run stopped, so the
+       planted circuit fault voided a run instead of failing it.
+     - serious
+     - Each AC run starts from a reloaded circuit (alterparam and reset),
+       with rshunt = 1e12 and the AC ports tied through 1 Ohm. Slow_cold
+       PH2 mismatch sample 5, which the sign-off does not run, still falls
+       back.
+     - loop1 and loop2 at every corner, figures within 0.01 dB and 0.01
+       degree of the earlier run (design notes, "Loop bench operating
+       point after an AC run").
+   * - W2
+     - The planted fault ota1_shunt_starves_mirror drops gain_ota1 to
+       41.5 dB at slow_cold, but its slow_hot runs are voided by the 20 mV
+       output check of G4 (20.18 and 20.22 mV), and signoff counts a voided
+       run as no catch.
+     - minor
+     - The check stays. The fault stays in tests/faults/ as a listed miss
+       in signoff/pending, and a second fault, ota1_compensation_halved
+       (compensation capacitors of 74 um in place of 104 um), guards the
+       loop bench.
+     - The faults check of `signoff run`: the second fault read pm_ota1
+       37.85 degrees at tt (7 of 8 runs below 55) in a faulted copy run
+       with `signoff sim` on 23 December 2026.
+   * - W3
+     - Read on the rising edge of CLK, the integrator common modes during
+       startup alternate with the bit, x1 from +37 to -30 mV at slow_cold,
+       while their cycle mean is within 26 mV of VCM.
+     - serious
+     - Not fixed. The CMFB loop of ota1 crosses over at 1.6 MHz at
+       slow_cold; a CMFB transconductor of higher gm/ID raised that by 17
+       to 20% only (schematic). Five attempts are in the design notes ("Common mode at the
+       sampling edge during startup").
+     - The startup row, pending.
 
 2. Runs for R1
 ==============
@@ -658,11 +711,13 @@ ota1 is drawn by layout/ota1.py (doc/ota1_layout.png, written from
 build/gds/ota1.gds by layout/plot.py). `signoff run signoff/ota1.toml` found
 no DRC error, an LVS match of 48 devices and 13 ports, 56,924 um2 and about
 1.4 pF of wiring. Its own row, the PH2 phase margin in a fixed Cs1 and Cf1
-network (benches/ota1_loop.sp), reads 61.10, 65.59, 64.44 and 72.80 degrees
-extracted at tt, slow_cold, slow_hot and fast_hot, against 66.84, 70.90,
-69.51 and 76.14 on the schematic, with 100 fF sense capacitors in the CMFB.
+network (benches/ota1_loop.sp), reads 61.24, 65.73, 64.58 and 72.90 degrees
+extracted at tt, slow_cold, slow_hot and fast_hot, against 66.95, 71.01,
+69.62 and 76.22 on the schematic (`signoff sim signoff/ota1.toml ota1_loop`,
+with and without --schematic, 23 December 2026, 400 fF sense capacitors).
 The planted layout fault (a missing TopVia1 under every capacitor's top
-plate) is caught by LVS, and the planted circuit fault (shunts of 42 fingers
-in place of 36 in both the netlist and the layout) drops gain_ota1 to
-41.5 dB at slow_cold.
+plate) is caught by LVS. Of the two planted circuit faults, shunts of 42
+fingers in place of 36 drop gain_ota1 to 41.5 dB at slow_cold but are not
+counted as caught (row W2), and compensation capacitors of 74 um in place
+of 104 um drop pm_ota1 to 37.85 degrees at tt.
 

@@ -90,20 +90,21 @@ met stand in signoff/pending.
 | bs_capture_margin, project row (ns) | 40 | 80.93 | slow_cold | met |
 | sndr, sndr_stretch, model_agreement | 80 dB, 86 dB, 0.5% FS | not built | | open: the model is later work |
 
-The rows of ota1 alone are listed below. They come from `signoff run
-signoff/ota1.toml` and `signoff sim signoff/ota1.toml ota1_loop --schematic`
-on the same day, run before the CMFB sense capacitors grew from 100 to
-400 fF. The .ci/run of 7cb8c7a passed this row on the final layout, but its
-figures were not read.
+The rows of ota1 alone are listed below, from `signoff sim
+signoff/ota1.toml ota1_loop`, with and without --schematic, on 23 December
+2026, on the committed layout (400 fF CMFB sense capacitors).
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| pm_ota1_ph2, extracted (deg) | 55 | 61.10 | 65.59 | 64.44 | 72.80 |
-| pm_ota1_ph2, schematic (deg) | 55 | 66.84 | 70.90 | 69.51 | 76.14 |
+| pm_ota1_ph2, extracted (deg) | 55 | 61.24 | 65.73 | 64.58 | 72.90 |
+| pm_ota1_ph2, schematic (deg) | 55 | 66.95 | 71.01 | 69.62 | 76.22 |
 
 The drawn ota1 (doc/ota1_layout.png, written by layout/plot.py) has no DRC
 error and matches its schematic in LVS (48 devices, 13 ports). The planted
-layout fault is caught by LVS, and the planted circuit fault by gain_ota1.
+layout fault is caught by LVS. Of the two planted circuit faults, the one
+that halves the compensation capacitors is aimed at pm_ota1; the one that
+starves the mirror lowers gain_ota1 but voids its slow_hot runs through the
+loop bench's 20 mV output check, and stands in signoff/pending as a miss.
 
 The eleven whole-modulator points of that run, with the restore counts of
 the restart libraries, the crossings and every review finding with its run
