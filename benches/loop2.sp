@@ -11,11 +11,12 @@ loop2: differential and common-mode loop gain of ota2 in the second integrator
 * inj picks the AC run: 1 and 2 inject voltage and current at the loop break,
 * 3 and 4 drive the common-mode two-port from the CMFB node and from the
 * outputs. The control block reloads the circuit for each run (alterparam
-* and reset keep the mismatch sample), because an operating point begun from
-* the previous AC solution did not converge in some slow_cold samples, and
-* the transient operating point that ngspice then falls back to ends far from
-* DC with the 1 F and 1e12 H parts. rshunt (1 Tohm from every node) and ports
-* tied through 1 Ohm rather than 1 mOhm cut the failures further.
+* and reset keep the mismatch sample), as in loop1, where an operating point
+* begun from the previous AC solution did not converge in some slow_cold
+* samples, and the transient operating point that ngspice then falls back to
+* ends far from DC with the 1 F and 1e12 H parts. rshunt (1 Tohm from every
+* node) and ports tied through 1 Ohm rather than 1 mOhm cut the failures
+* further there.
 .option rshunt=1e12
 
 * switches follow the phase

@@ -246,7 +246,7 @@ signoff/pending.
        cores.
      - minor
      - The README gives the time of a whole .ci/run in a clean clone.
-     - README, section 5.
+     - README, section 5: 4,073 s for commit 2bb6a28 with an empty HOME.
    * - G1
      - A rest current of 5 to 10% alone cannot put the mirror pole at 2.75
        times the crossover.
@@ -616,7 +616,10 @@ The rows of the specification and the project rows after the fixes above
 are listed below, from `signoff sim` runs of each bench at the four corners
 on 23 December 2026 with ota1 extracted from layout/ota1.py, the other
 blocks on the schematic. The sign-off run of .ci/run on commit 7cb8c7a
-gave the same block figures but ended SIGNOFF FAIL (README, section 3).
+gave the same block figures but ended SIGNOFF FAIL. The sign-off run of
+.ci/run on commit 2bb6a28 (clean clone, empty HOME, 4,073 s) gave the same
+block figures again and ended SIGNOFF OPEN with exit 0 (README, section 3);
+its whole-modulator points are listed at the end of this section.
 
 .. list-table::
    :header-rows: 1
@@ -721,3 +724,81 @@ fingers in place of 36 drop gain_ota1 to 41.5 dB at slow_cold but are not
 counted as caught (row W2), and compensation capacitors of 74 um in place
 of 104 um drop pm_ota1 to 37.85 degrees at tt.
 
+The eleven whole-modulator points of the sign-off run of commit 2bb6a28,
+each a 576-cycle transient with both restart libraries, completed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input (FS)
+     - Error (% FS)
+     - Power (mW)
+     - Restores after a rejected step
+     - Restores after iteration 101
+   * - tt
+     - -0.5
+     - 0.3906
+     - 0.28901
+     - 32,487
+     - 90
+   * - tt
+     - -0.25
+     - 0.0000
+     - 0.30547
+     - 32,256
+     - 51
+   * - tt
+     - 0.0
+     - 0.0000
+     - 0.31046
+     - 32,527
+     - 72
+   * - tt
+     - 0.25
+     - 0.0000
+     - 0.30555
+     - 32,300
+     - 45
+   * - tt
+     - 0.5
+     - 0.3906
+     - 0.28890
+     - 32,213
+     - 39
+   * - slow_cold
+     - -0.5
+     - 0.0000
+     - 0.23522
+     - 29,949
+     - 169
+   * - slow_cold
+     - 0.5
+     - 0.0000
+     - 0.23543
+     - 29,552
+     - 186
+   * - slow_hot
+     - -0.5
+     - 0.0000
+     - 0.25938
+     - 31,203
+     - 10
+   * - slow_hot
+     - 0.5
+     - 0.0000
+     - 0.25913
+     - 31,104
+     - 0
+   * - fast_hot
+     - -0.5
+     - 0.0000
+     - 0.39929
+     - 33,043
+     - 294
+   * - fast_hot
+     - 0.5
+     - 0.3906
+     - 0.39931
+     - 33,269
+     - 251

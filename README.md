@@ -53,42 +53,44 @@ is captured on the rising edge.
 
 ## 3. Results
 
-Every figure below comes from `signoff sim` runs of each bench at the four
-corners on 23 December 2026, on the cells of commit 7cb8c7a, unless the row
-names another run. The .ci/run of that commit in a clean clone ended
-SIGNOFF FAIL after 79.5 minutes: the modulator transients ran out of their
-45-minute limit while 15 simulations shared eight cores, and the planted
-circuit fault voided three loop1 runs instead of failing them. The limit is
-now 90 minutes; the fault is not mended and CI has not been rerun. ota1 is simulated from
-its extracted layout in every bench; the other blocks are schematics with
-estimated wire loads. The worst corner is given with the limit. Rows not
-met stand in signoff/pending.
+Every figure below comes from the sign-off run of `.ci/run` on commit
+2bb6a28 in a clean clone with an empty HOME, on 23 December 2026. It ended
+with exit 0 after 4,073 s: SIGNOFF OPEN for the modulator, every failure of
+which stands in signoff/pending, and SIGNOFF PASS for ota1. ota1 is
+simulated from its extracted layout in every bench; the other blocks are
+schematics with estimated wire loads. The worst corner is given with the
+limit. Rows not met stand in signoff/pending.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | function_typical, DC transfer at five inputs (% FS) | 1 | 0.3906 | tt, -0.5 and +0.5 FS | met |
 | dc_tracking (% FS) | 1 | 0.3906 | tt and fast_hot | met |
-| power (mW) | 0.7 | 0.28839 (0.30999 at 0 FS, in the function_typical runs) | tt, -0.5 FS | met |
+| power (mW) | 0.7 | 0.28901 (0.31046 at 0 FS, in the function_typical runs) | tt, -0.5 FS | met |
 | startup (us) | 20 | 3.095 at tt and 18.929 at slow_hot; no figure at slow_cold and fast_hot | slow_cold, fast_hot | open |
 | noise, .noise estimate (uVrms) | 12 | 23.655 | slow_hot | open |
 | settling (ns) | 70 | 77.271 | slow_hot, edge = 1 | open |
 | slew_ratio_ota1 | 4 | 3.876 | fast_hot | open |
 | slew_ratio_ota2 | 4 | 4.207 | fast_hot | met |
-| slew_ratio_mismatch, 8 samples | 4 | 6.934 | tt, sample 2 | met |
+| slew_ratio_mismatch, 8 samples | 4 | 6.610 | tt, sample 7 | met |
 | gain_ota1 (dB) | 46 | 51.054 | fast_hot, PH1 | met |
 | pm_ota1 (deg) | 55 | 57.124 | tt, PH1 | met |
-| cm_pm_ota1 (deg) | 55 | 99.519 | tt, PH2 | met |
+| cm_pm_ota1 (deg) | 55 | 99.515 | tt, PH2 | met |
 | gain_ota2 (dB) | 46 | 49.678 | fast_hot, PH1 | met |
 | pm_ota2 (deg) | 55 | 63.573 | tt, PH1 | met |
-| cm_pm_ota2 (deg) | 55 | 99.576 | tt, PH2 | met |
-| pm_ota1_mismatch, project row, 8 samples (deg) | 55 | 52.25; sample 6 gives no figure | tt, PH1 | open |
-| cm_error_ota1 / cm_error_ota2, project rows (mV) | 20 | 13.068 / 6.520 | slow_hot | met |
-| vcmi_margin_tail / vcmi_margin_input, project rows (mV) | 100 | 242.77 / 270.69 | slow_cold | met |
-| vcmi_recovery, project row (ns) | 30 | 24.063 | slow_hot | met |
+| cm_pm_ota2 (deg) | 55 | 99.570 | tt, PH2 | met |
+| pm_ota1_mismatch, project row, 8 samples (deg) | 55 | 52.25 (signoff sim of loop1 on the same cells and benches); sample 6 gives no figure | tt, PH1 | open |
+| cm_error_ota1 / cm_error_ota2, project rows (mV) | 20 | 13.068 / 6.519 | slow_hot | met |
+| vcmi_margin_tail / vcmi_margin_input, project rows (mV) | 100 | 242.87 / 270.69 | slow_cold | met |
+| vcmi_recovery, project row (ns) | 30 | 24.184 | slow_hot | met |
 | clock_node_low / clock_node_high, project rows (V) | -0.05 / 0.05 | -0.039 / 0.047 | slow_cold | met |
 | bs_after_clk_fall, project row (ns) | 0 | 0.94 | fast_hot | met |
 | bs_capture_margin, project row (ns) | 40 | 80.93 | slow_cold | met |
 | sndr, sndr_stretch, model_agreement | 80 dB, 86 dB, 0.5% FS | not built | | open: the model is later work |
+
+In the same run the planted fault ota1_compensation_halved was caught
+(pm_ota1 37.85 degrees at tt), and ota1_shunt_starves_mirror was not: it
+lowers gain_ota1, but its slow_hot runs are voided by the loop bench's 20 mV
+output check, and it stands in signoff/pending as a miss.
 
 The rows of ota1 alone are listed below, from `signoff sim
 signoff/ota1.toml ota1_loop`, with and without --schematic, on 23 December
@@ -106,9 +108,9 @@ that halves the compensation capacitors is aimed at pm_ota1; the one that
 starves the mirror lowers gain_ota1 but voids its slow_hot runs through the
 loop bench's 20 mV output check, and stands in signoff/pending as a miss.
 
-The eleven whole-modulator points of that run, with the restore counts of
-the restart libraries, the crossings and every review finding with its run
-are in doc/design_review.rst. The noise figure is a .noise estimate of ota1
+The eleven whole-modulator points of that run with the restore counts of
+the restart libraries (section 5), the crossings and every review finding
+with its run are in doc/design_review.rst. The noise figure is a .noise estimate of ota1
 referred to its own differential input, plus kT/C of Cs1 at the corner's
 temperature. Each failure met while designing, and the attempts behind the
 open rows, are in doc/design_notes.rst.
@@ -138,19 +140,18 @@ benches/crossings.toml.
 
 ## 5. Run time
 
-One 576-cycle modulator transient at tt (+0.25 FS) took 924 s (15.4
-minutes) in `signoff sim signoff/modulator.toml modulator --corner tt --at
-vin_fs=0.25` on one thread, on 23 December 2026; three single-thread startup
-runs and the pytest tests ran beside it for about 5 of those minutes, on
-other cores of the eight. The modulator bench has `minutes = 45`, about
-three times that, and the startup bench (25 us of power-up, 3.8 minutes at
-tt) has `minutes = 30`. The whole .ci/run of commit 7eaf452 in a
-clean clone with an empty HOME took 2,082 s (34.7 minutes) on eight cores
-and ended SIGNOFF OPEN with exit 0; its sign-off part took 2,041 s, in which
-the eleven modulator transients ran in two waves of 16.4 to 18.0 minutes
-each (eight, then three beside the four startup runs and the block
-benches). That is above the 30-minute aim and inside the 120-minute limit. A
-machine with fewer cores takes proportionally longer.
+The whole .ci/run of commit 2bb6a28 in a clean clone with an empty HOME
+took 4,073 s (67.9 minutes) on eight cores on 23 December 2026 and ended
+with exit 0 (SIGNOFF OPEN for the modulator, SIGNOFF PASS for ota1); its
+spec check took 4,002 s. Eight of the eleven 576-cycle modulator
+transients ran first, side by side, in 27 to 31 minutes each; the other
+three tt points then took 37 minutes each beside the four startup runs
+(8 to 9 minutes each) and the block benches. The modulator bench has
+`minutes = 90` and the startup bench `minutes = 45`, set after the run of
+commit 7cb8c7a, in which the limit of 45 minutes was too short for runs
+sharing the cores. The run is above the
+30-minute aim and inside the 120-minute limit. A machine with fewer cores
+takes proportionally longer.
 
 The whole-circuit benches start every node at zero and ramp the supply and
 sources in 0.5 us (2 us in the startup bench), because the operating point
