@@ -106,7 +106,7 @@ mirror-diode replica run at three to four times the ota1 peak density. It
 stays between 0.311 and 0.368 V over the four corners.
 
 2.9 CMFB rest level from a share of the tail
--------------------------------------------
+--------------------------------------------
 The CMFB devices must sink the pull-up's excess over the pull-down, which
 follows the mirror diode's rest current and the drain-voltage dependence of
 the short mirrors. The first-cut rest level came from a fixed share of the
