@@ -215,10 +215,11 @@ The project row pm_ota1_mismatch (8 samples at tt, both phases) read, in
      - 52.25 extracted, 51.86 schematic (PH1)
      - 1 of 8 (24.3 mV)
    * - 5
-     - 52.64 schematic (PH1)
+     - 52.64 schematic (PH1), with the CMFB of attempt 4
      - none
    * - 6
-     - 40.38 schematic (PH1)
+     - 40.38 schematic (PH1), with the 400 fF CMFB capacitors of
+       attempt 4
      - none
    * - 7
      - 56.68 extracted, 61.51 schematic (PH1)
@@ -230,7 +231,9 @@ The row stays in signoff/pending with the figure of attempt 4.
 ----------------------------------------------------
 The startup bench reads both integrator output common modes once a cycle, on
 the rising edge of CLK, where the next stage has just sampled them. Over
-the runs below the row was met at two corners at most.
+the runs below the row was met at two corners at most. The runs of attempts
+1 to 3 kept only their summaries; the design of each is taken from the
+order of that day's changes.
 
 .. list-table::
    :header-rows: 1
@@ -274,9 +277,10 @@ the runs below the row was met at two corners at most.
      - 23.761 us
 
 What the runs of attempt 4 show (waveforms of that sign-off run, read
-here with a short script): averaged over a cycle, both common modes are
-within 26 mV of VCM from about 4 us on, but read on the sampling edge they
-alternate with the bit stream, x1 at slow_cold going +37, -30, +25, -10 mV
+here with a short script): averaged over each cycle from 4 us on, the
+common modes lie 54 mV below to 28 mV above VCM (x1 at slow_hot lowest, at
+-54 to -22 mV, though its edge reading ends 6.7 mV low). Read on the
+sampling edge they alternate with the bit stream, x1 at slow_cold going +37, -30, +25, -10 mV
 on successive edges and x2 +4 to +36 mV. Within each PH2 the x1 common mode
 is first kicked about 100 mV low and then recovers through the CMFB loop,
 whose crossover (loop1, extracted, PH2) is 1.6 MHz at slow_cold, a time

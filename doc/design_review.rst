@@ -331,8 +331,8 @@ The runs of this work gave the findings below.
        with `signoff sim` on 23 December 2026.
    * - W3
      - Read on the rising edge of CLK, the integrator common modes during
-       startup alternate with the bit, x1 from +37 to -30 mV at slow_cold,
-       while their cycle mean is within 26 mV of VCM.
+       startup alternate with the bit, x1 from +37 to -30 mV at slow_cold;
+       their cycle means lie 54 mV below to 28 mV above VCM.
      - serious
      - Not fixed. The CMFB loop of ota1 crosses over at 1.6 MHz at
        slow_cold; a CMFB transconductor of higher gm/ID raised that by 17
@@ -697,9 +697,11 @@ its whole-modulator points are listed at the end of this section.
      - 13.1 / 6.5
      - 4.9 / 4.4
 
-The startup runs at slow_cold and fast_hot give no figure. Their common
-modes, averaged over a cycle, hold within 26 mV of VCM from about 4 us on at
-every corner, but read on the rising edge of CLK, as the bench reads them,
+The startup runs at slow_cold and fast_hot give no figure. Averaged over
+each cycle from 4 us on, the common modes lie 54 mV below to 28 mV above
+VCM over the four corners (waveforms of the sign-off run of 7cb8c7a; an
+earlier reading of 26 mV was wrong). Read on the rising edge of CLK, as the
+bench reads them,
 x2 ends 32.1 mV above VCM at slow_cold and the fast_hot common modes leave
 the 30 mV band until the end of the run.
 
