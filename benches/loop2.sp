@@ -169,53 +169,70 @@ print phase_set vout_p vout_n vout_cm vout_d_mv vin_cm vcmfb vbc vcmi
 print cm_error_mv
 
 * No loop figure is taken far from the intended operating point: the echoed
-* error voids the run.
-if abs(vout_p - vcm_set) > 0.02 | abs(vout_n - vcm_set) > 0.02
-  echo "Error: an output of ota2 sits more than 20 mV from VCM"
+* error voids the run. The window is the condition to go on, so that a
+* missing or NaN solution fails it.
+set valid = 0
+if abs(vout_p - vcm_set) <= 0.02 & abs(vout_n - vcm_set) <= 0.02
+  set valid = 1
 else
+  echo "Error: an output of ota2 sits more than 20 mV from VCM"
+end
 
-* differential loop, voltage injection
-  alterparam inj = 1
-  reset
-  ac dec 40 10 2g
+* ----------------------------------------------------------------------------
+* AC runs
+* ----------------------------------------------------------------------------
+* Each run's operating point is solved as an op on the reloaded circuit and
+* held to the same window, and the circuit is reloaded once more so that the
+* AC run repeats exactly the solve that was checked. A failed op leaves the
+* previous plot current, so the op is started from the constants plot.
+set acplots = ( )
+foreach run 1 2 3 4
+  if $valid
+    alterparam inj = $run
+    reset
+    setplot const
+    op
+    if abs(v(outp) - v(vcm)) <= 0.02 & abs(v(outn) - v(vcm)) <= 0.02
+      reset
+      ac dec 40 10 2g
+      set acplots = ( $acplots $curplot )
+    else
+      echo "Error: an output of ota2 sits more than 20 mV from VCM before AC run $run"
+      set valid = 0
+    end
+  end
+end
 
-* differential loop, current injection
-  alterparam inj = 2
-  reset
-  ac dec 40 10 2g
+if $valid
 
-* common-mode two-port, CMFB driven
-  alterparam inj = 3
-  reset
-  ac dec 40 10 2g
-
-* common-mode two-port, outputs driven
-  alterparam inj = 4
-  reset
-  ac dec 40 10 2g
+* AC plots by run
+  set vinj = $acplots[1]
+  set iinj = $acplots[2]
+  set cmfb_drive = $acplots[3]
+  set output_drive = $acplots[4]
 
 * Middlebrook double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
-  let tv = -(ac1.v(np) - ac1.v(nn)) / (ac1.v(gp) - ac1.v(gn))
-  let inet = ac2.i(vtp) - ac2.i(vtn)
+  let tv = -({$vinj}.v(np) - {$vinj}.v(nn)) / ({$vinj}.v(gp) - {$vinj}.v(gn))
+  let inet = {$iinj}.i(vtp) - {$iinj}.i(vtn)
   let ti = inet / (1 - inet)
   let t = (tv * ti - 1) / (tv + ti + 2)
 
 * Return ratio of the CMFB transconductance from the two-port admittances.
 * The passive coupling is reciprocal, so gm = y21 - y12.
-  let y11 = -ac3.i(vcf)
-  let y21 = -ac3.i(voc)
-  let y12 = -ac4.i(vcf)
-  let y22 = -ac4.i(voc)
+  let y11 = -{$cmfb_drive}.i(vcf)
+  let y21 = -{$cmfb_drive}.i(voc)
+  let y12 = -{$output_drive}.i(vcf)
+  let y22 = -{$output_drive}.i(voc)
   let tcm = -(y21 - y12) * y12 / (y11 * y22 - y12 * y12)
 
 * gain_db is the OTA's own differential gain in the network at 1 kHz, where
 * the switch leakage at the virtual ground no longer loads it
-  let adb = db((ac1.v(outp) - ac1.v(outn)) / (ac1.v(gp) - ac1.v(gn)))
+  let adb = db(({$vinj}.v(outp) - {$vinj}.v(outn)) / ({$vinj}.v(gp) - {$vinj}.v(gn)))
   let tdb = db(t)
   let tph = 180 / pi * cph(t)
   let cdb = db(tcm)
   let cmph = 180 / pi * cph(tcm)
-  let freq = ac1.frequency
+  let freq = {$vinj}.frequency
   settype frequency freq
   meas ac gain_db find adb at=1e3
   meas ac loop_db find tdb at=1e3

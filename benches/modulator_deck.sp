@@ -9,7 +9,13 @@ fenland-delta modulator, ${vin_fs} FS
 .include ${header}
 .include ${netlist}
 .include ${root}/cells/modulator.sp
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* Trapezoidal integration with a loose truncation-error check (trtol = 20),
+* KLU and a 10 ns step cap run 576 cycles about twice as fast as gear with a
+* 2 ns cap; charge on the capacitors is conserved either way, so the
+* bit-stream mean does not move. xmu = 0.4 damps the trapezoidal ringing
+* that stalled one slow_hot run in repeated Newton failures (design notes,
+* "CI time").
+.option method=trap xmu=0.4 reltol=1e-3 trtol=20 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
 
 * supply, ramped from zero with every node at zero
 vsup  vdd 0 pwl(0 0 ${ramp} ${vdd})

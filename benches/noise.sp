@@ -181,15 +181,11 @@ let vcmi = v(vcmi)
 print vout_p vout_n vout_cm vout_d_mv vin_cm vcmfb vbc vcmi
 
 * The noise of an OTA far from its operating point is not taken: the echoed
-* error voids the run.
-if abs(vout_p - vcm_set) > 0.02 | abs(vout_n - vcm_set) > 0.02
-  echo "Error: an output of ota1 sits more than 20 mV from VCM"
-else
-
-* Cs1 at this corner and temperature
-  ac lin 1 1meg 1meg
-  let cs1_farad = mag(i(vcsp)) / (2 * pi * 1e6)
-  print cs1_farad
+* error voids the run. The window is the condition to go on, so that a
+* missing or NaN solution fails it. The noise run comes first after the op,
+* so that its own operating point starts from the one checked here and not
+* from an AC solution.
+if abs(vout_p - vcm_set) <= 0.02 & abs(vout_n - vcm_set) <= 0.02
 
 * Density with every device's share at each point, for noise_post.py
   noise v(outp, outn) vtp dec 20 10 100k 1
@@ -198,6 +194,13 @@ else
   set filetype = ascii
   write noise_devices.raw
   echo "note: OTA noise from .noise, a small-signal estimate"
+
+* Cs1 at this corner and temperature
+  ac lin 1 1meg 1meg
+  let cs1_farad = mag(i(vcsp)) / (2 * pi * 1e6)
+  print cs1_farad
+else
+  echo "Error: an output of ota1 sits more than 20 mV from VCM"
 end
 .endc
 .end

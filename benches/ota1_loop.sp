@@ -53,37 +53,54 @@ xcfn   nn     outp   cap_cmim w={cf1_w} l={cf1_l}
 
 .control
 set num_threads=1
-op
-let vin_cm = 0.5 * (v(gp) + v(gn))
-let vout_cm = 0.5 * (v(outp) + v(outn))
-let vcmfb = v(cmfb)
-print vin_cm vout_cm vcmfb
 
-* voltage injection
-alter vtp acmag = 0.5
-alter vtn acmag = -0.5
-ac dec 40 10 2g
+* Each AC run starts from an op held to the 20 mV output window, so a
+* figure read at the wrong operating point voids the run. The window is the
+* condition to go on, so that a missing or NaN solution fails it.
+set valid = 1
+foreach run 1 2
+  if $valid
+    if $run = 1
+      alter vtp acmag = 0.5
+      alter vtn acmag = -0.5
+    else
+      alter vtp acmag = 0
+      alter vtn acmag = 0
+      alter itp acmag = 0.5
+      alter itn acmag = -0.5
+    end
+    setplot const
+    op
+    if abs(v(outp) - v(vcm)) <= 0.02 & abs(v(outn) - v(vcm)) <= 0.02
+      let vin_cm = 0.5 * (v(gp) + v(gn))
+      let vout_cm = 0.5 * (v(outp) + v(outn))
+      let vcmfb = v(cmfb)
+      print vin_cm vout_cm vcmfb
+      ac dec 40 10 2g
+      set acplot{$run} = $curplot
+    else
+      echo "Error: an output of ota1 sits more than 20 mV from VCM before AC run $run"
+      set valid = 0
+    end
+  end
+end
 
-* current injection
-alter vtp acmag = 0
-alter vtn acmag = 0
-alter itp acmag = 0.5
-alter itn acmag = -0.5
-ac dec 40 10 2g
+if $valid
 
 * Middlebrook double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv = -(ac1.v(np) - ac1.v(nn)) / (ac1.v(gp) - ac1.v(gn))
-let inet = ac2.i(vtp) - ac2.i(vtn)
-let ti = inet / (1 - inet)
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-let freq = ac1.frequency
-settype frequency freq
-meas ac loop_db find tdb at=1e3
-meas ac fu when tdb=0 fall=last
-meas ac phu find tph at=fu
-let pm_deg = 180 + phu
-print loop_db fu pm_deg
+  let tv = -({$acplot1}.v(np) - {$acplot1}.v(nn)) / ({$acplot1}.v(gp) - {$acplot1}.v(gn))
+  let inet = {$acplot2}.i(vtp) - {$acplot2}.i(vtn)
+  let ti = inet / (1 - inet)
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  let freq = {$acplot1}.frequency
+  settype frequency freq
+  meas ac loop_db find tdb at=1e3
+  meas ac fu when tdb=0 fall=last
+  meas ac phu find tph at=fu
+  let pm_deg = 180 + phu
+  print loop_db fu pm_deg
+end
 .endc
 .end

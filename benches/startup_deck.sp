@@ -13,7 +13,7 @@ fenland-delta power-up
 .include ${root}/cells/modulator.sp
 .param period = {1/6e6}
 .param ramp   = 2u
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
+.option method=trap xmu=0.4 reltol=1e-3 trtol=20 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
 
 * supply and bench sources ramping with it
 vsup  vdd_s 0 pwl(0 0 {ramp} {vdd})
@@ -47,7 +47,7 @@ xdut vdd_s 0 inp inn refp refn vcm ibias clk bs modulator
 .control
 set num_threads=1
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bs) v(clk)
-tran 2n 25u uic
+tran 10n 25u uic
 wrdata ${data} v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bs) v(clk)
 quit
 .endc

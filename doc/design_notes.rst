@@ -457,3 +457,204 @@ r3_cmc.osdi devices, which the MOS library did not wrap, and their internal
 nodes are numbered after every MOS node, so no copy held them. The restart
 library is now built a second time around r3_cmc.osdi, and with both loaded
 the runs that had stopped completed 150 and 170 cycles.
+
+4.9 CI time
+-----------
+The sign-off run of commit 2bb6a28 took 68 minutes on eight cores, and a
+rerun on a clean clone 83 minutes with 523 CPU-minutes, 477 of them in the
+15 whole-circuit transients (11 modulator points of 576 cycles, 4 power-up
+runs of 25 us). A machine with two cores would need over four hours.
+
+Where the time goes. ngspice's own timing of a 60-cycle run (tt, +0.25 FS,
+trapezoidal, 2 ns step cap, merged ota1) put 85.7 of 93.5 s into loading
+the matrix, which is the PSP evaluation of every MOS instance at every
+Newton iteration, and 6.2 s into factoring and solving it. The run took
+10,948 time points and 61,496 iterations, so the levers are fewer device
+instances, fewer time points and fewer iterations. The accepted points
+crowd at the clock edges: with the settings chosen below, 50 of 77 points a
+cycle lie within 10 ns after the two CLK edges, about 7 iterations each.
+
+Levers measured. Each run below is the whole modulator at tt and +0.25 FS
+from a cold start with the restart libraries, five or six runs side by side
+on eight cores, timed as the CPU time of ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ota1 netlist
+     - Settings
+     - Cycles
+     - CPU time (s)
+     - Time points
+   * - Magic, 237 instances
+     - gear, 2 ns step cap (as landed)
+     - 60
+     - 208
+     - 16,326
+   * - Magic
+     - trapezoidal, 2 ns
+     - 60
+     - 160
+     - 10,965
+   * - merged, 42 MOS
+     - gear, 2 ns
+     - 60
+     - 132
+     - 16,361
+   * - merged
+     - trapezoidal, 2 ns
+     - 60
+     - 94
+     - 10,948
+   * - merged
+     - trapezoidal, 5 ns
+     - 60
+     - 84
+     - 8,464
+   * - merged
+     - trapezoidal, 10 ns
+     - 60
+     - 75
+     - 7,778
+   * - merged
+     - trapezoidal, 5 ns, KLU
+     - 60
+     - 75
+     - 8,481
+   * - merged
+     - trapezoidal, 5 ns, trtol = 20
+     - 60
+     - 52
+     - 5,799
+   * - merged
+     - trapezoidal, 5 ns, reltol = 2e-3
+     - 60
+     - 55
+     - 6,378
+   * - merged
+     - trapezoidal, 5 ns, chgtol = 1e-13
+     - 60
+     - 67
+     - 5,700
+   * - merged
+     - trapezoidal, 5 ns, abstol = 1e-9, vntol = 1e-4
+     - 60
+     - 78
+     - 8,517
+   * - merged
+     - trapezoidal, 2 ns
+     - 120
+     - 185
+     - 21,962
+   * - merged
+     - trapezoidal, reltol = 1e-4, 1 ns (reference)
+     - 120
+     - 383
+     - 64,968
+   * - merged
+     - trapezoidal, 10 ns, trtol = 20, KLU (chosen)
+     - 120
+     - 99
+     - 10,156
+   * - merged
+     - trapezoidal, 5 ns, trtol = 20, KLU
+     - 120
+     - 107
+     - 11,611
+   * - merged
+     - trapezoidal, 10 ns, trtol = 40, KLU
+     - 120
+     - 92
+     - 7,995
+   * - merged
+     - trapezoidal, 10 ns, trtol = 20, KLU, reltol = 2e-3
+     - 120
+     - 85
+     - 7,968
+   * - merged
+     - trapezoidal, 20 ns, trtol = 20, KLU
+     - 120
+     - 107
+     - 9,688
+
+Every row not named otherwise has reltol = 1e-3, abstol = 1e-10 and
+vntol = 1e-5. Over the 120 cycles every setting gave the same bit-stream
+mean as the reference (0.2333) except the 20 ns cap (0.2000, one bit in
+60 pairs). The bit patterns part from the reference after 2 to 32 cycles,
+most of them during the supply ramp, where the first decisions are near
+ties; even the 2 ns trapezoidal run parts after 32 cycles, so the pattern
+itself is no measure of accuracy. The capacitors' charge is conserved by
+either integration method whatever the step, so a looser truncation-error
+check moves the path of a settling edge and not the charge that an
+integrator holds at the end of its phase.
+
+Chosen. ota1 is simulated from Magic's extraction with the parallel fingers
+of each device merged (layout/merge.py, run by `make extract`), which
+signoff takes through the extracted key after matching it to the schematic
+(42 MOS instances and every wiring capacitor kept), and the whole-circuit
+decks run trapezoidal integration at reltol = 1e-3 with trtol = 20, KLU and
+a 10 ns step cap. reltol stays at 1e-3, the figure behind the earlier
+comparisons with gear. Run for all 576 cycles with these settings (CPU time
+of each run, four side by side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input (FS)
+     - Mean
+     - Error (% FS)
+     - Power (mW)
+     - CPU time (s)
+   * - tt
+     - +0.5
+     - 0.496094
+     - 0.3906
+     - 0.2929
+     - 480
+   * - tt
+     - -0.5
+     - -0.500000
+     - 0.0000
+     - 0.2934
+     - 480
+   * - fast_hot
+     - -0.5
+     - -0.503906
+     - 0.3906
+     - 0.4013
+     - 433
+
+In the sign-off run of 2bb6a28 (gear, 2 ns, Magic's netlist) the same
+points gave 0.503906, -0.503906 and -0.500000: one bit of 512 either way,
+as any small change of the loop moves it.
+
+4.10 Stalled slow_hot transient
+-------------------------------
+With those settings the slow_hot point at +0.5 FS had not finished after
+29 CPU-minutes, against 8 at tt. Run again with the restart library's debug
+output, it reached 70.38 us in 7 minutes and then stalled: every attempt of
+about 68 ps failed Newton after 101 iterations, the retry at an eighth of
+the step converged, the step grew back and failed again, thousands of times
+within 2 ns. Trapezoidal integration does not damp a stiff node, and its
+ringing there kept Newton from converging at the grown step. The same point
+with xmu = 0.4, which mixes some backward Euler into the trapezoidal rule,
+passed that instant and finished all 576 cycles in 398 CPU-seconds, with a
+mean of 0.496094 (0.39% FS) and 0.268 mW; with a 5 ns cap and xmu = 0.5 it
+also passed, in 467 s, and with trtol = 7 it was still slower than the
+chosen settings when stopped at 70.4 us. The whole-circuit decks now use
+xmu = 0.4.
+
+5. Model
+========
+
+5.1 Unsettled charge counted as lost
+------------------------------------
+The first model counted the whole part of a step that an OTA had not
+reached at the end of PH2 as lost. Only the charge on the capacitors that
+leave the virtual ground in PH1 is lost (Cs, and Cg in the first
+integrator); the OTA keeps driving Cf and Cp during PH1 and settles the
+rest. Of an error e at the end of PH2, e Cs/(Cs + Cf + Cp) remains, about a
+third in the first integrator. At slow_hot, where ota1 slews for most of
+its window, the model gave 66.0 dB, and 75.3 dB with the share counted
+(sndr_noiseless 78.4 dB), from the same block benches.

@@ -804,3 +804,84 @@ each a 576-cycle transient with both restart libraries, completed:
      - 0.39931
      - 33,269
      - 251
+
+6. CI time and repairs
+======================
+
+A review of the corners landing (its CI rerun on a clean clone, the benches
+and the README's first command tried as a new user would) gave the findings
+below. The other findings of that review, on the rest current of the
+class-AB core, the CMFB crossover, the VCMI replica, the startup figure and
+the settling bench, are open and stand in signoff/pending where a row
+misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H4
+     - CI took 68 minutes on eight cores (83 in a clean rerun) with 523
+       CPU-minutes, 477 of them in the 15 whole-circuit transients. A
+       machine with two cores would need over four hours against 120
+       minutes. Magic's extraction of ota1 makes every finger its own
+       device (237 instances against 48), about 1.6 times slower.
+     - serious
+     - ota1 is simulated from Magic's extraction with the parallel
+       fingers merged (layout/merge.py, `make extract`), taken by signoff
+       through its extracted key after an LVS match. The whole-circuit
+       decks run trapezoidal integration at reltol = 1e-3 with trtol = 20,
+       KLU and a 10 ns step cap. A 120-cycle run at tt went from 185 s to
+       99 s on the merged netlist, and a 60-cycle run from 208 s (as
+       landed) to about 50 s (design notes, "CI time").
+     - The README's wall and CPU times of a clean .ci/run (section 5 of
+       the README).
+   * - H5
+     - The loop decks checked the 20 mV output window only at the first
+       operating point. Each later AC run re-solved its own, and one that
+       fell back to a transient operating point would give wrong figures
+       without voiding the run.
+     - serious
+     - loop1 and loop2 solve an op on the reloaded circuit before each of
+       their four AC runs, hold it to the window (written as the condition
+       to go on, so a missing or NaN solution fails it) and reload once
+       more, so the AC run repeats the solve that was checked. ota1_loop
+       does the same before its two AC runs, and the noise deck runs
+       .noise first after its checked op and the 1 MHz AC run after it.
+       A fallback that ends inside the window is still not flagged by
+       ngspice to the deck, only noted in its log.
+     - loop1 and loop2 at every corner and on the mismatch samples, with
+       every printed figure the same as before the change (signoff sim at
+       the four corners); ota1_loop and noise at the four corners, same
+       figures. A copy with a 1 mV window voided both loop1 phases, and
+       ota1_loop at tt, before their first AC run.
+   * - H6
+     - The restart library kept only the nodes mapped so far at the first
+       time step, so a rejected first step would restore part of the
+       vector.
+     - minor
+     - The kept copy grows to every node that any instance maps, from the
+       same accepted point, and a restore from a copy shorter than the
+       nodes mapped stops the run with a message.
+     - tests/test_restart.py: a stand-in kit (tests/cases/restart_probe.c)
+       whose first instance maps only low nodes; a rejected first step and
+       an attempt past the iteration limit restore every node, and a short
+       copy stops the run. The library before the change fails all three.
+   * - H8
+     - The README's first command, `make setup modulator VIN=0.25`, stopped
+       after 5 s on a fresh clone because no target drew ota1, and with
+       the layout drawn by hand it ended in a make error because
+       model_agreement had no value.
+     - serious
+     - Every make target that simulates (sim, modulator, signoff,
+       crossings) builds the restart libraries and `make extract` (layout,
+       Magic's extraction and the merged netlist) first. The modulator
+       bench prints model_diff_pct.
+     - tests/test_make.py: `make -n` of the README's first command in a
+       copy of the committed files with no build folder draws ota1,
+       extracts and merges it before it simulates, and so do sim, signoff
+       and crossings.

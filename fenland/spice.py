@@ -85,8 +85,17 @@ def write_spiceinit(folder, header, restart=True):
 
 
 def fill(template, **values):
-    """The text of a deck template in benches/ with its ${names} filled."""
-    text = (ROOT / "benches" / template).read_text()
+    """The text of a deck template with its ${names} filled.
+
+    A bare name is a template in benches/.
+    """
+    path = pathlib.Path(template)
+    if len(path.parts) == 1:
+        path = ROOT / "benches" / template
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the deck template {path}: {error}") from error
     try:
         return string.Template(text).substitute(values)
     except (KeyError, ValueError) as error:
@@ -155,7 +164,7 @@ def simulate(folder, template, header, restart=True, **values):
     <bench>_deck.sp. Returns the restore counts (None with restart=False).
     """
     folder = pathlib.Path(folder)
-    deck = template.replace("_deck.sp", ".sp")
+    deck = pathlib.Path(template).name.replace("_deck.sp", ".sp")
     (folder / deck).write_text(fill(template, header=header, root=ROOT, **values))
     environment = write_spiceinit(folder, header, restart=restart)
     return run(folder, deck, environment, restart=restart)

@@ -28,7 +28,11 @@
  * r3_cmc.osdi (the rppd resistors) with KIT_NAME, KIT_FILE, KIT_ENV and
  * KIT_TAG set by the Makefile. Each copy keeps the nodes that its own
  * instances map, the resistors' internal nodes among them, which are
- * numbered after every MOS node.
+ * numbered after every MOS node. An instance that maps a higher node than
+ * any before it during the first pass of an attempt adds those nodes to the
+ * copy from the same accepted point, so the copy covers every node from the
+ * first time step, and a restore from a copy shorter than the nodes mapped
+ * stops the run.
  *
  * setup_model is wrapped only to pass ngspice's log callback on to the kit's
  * library. The counts of restores are printed to stderr at exit, and with
@@ -151,6 +155,8 @@ static int have_kept;
 
 static double attempt_time;        /* abstime of the current attempt */
 static int in_attempt;
+static void *attempt_inst;         /* instance that opened the attempt */
+static int first_pass;             /* prev_solve is still the accepted point */
 static void *first_inst;           /* first instance loaded in an iteration */
 static void *last_inst;            /* last instance loaded in an iteration */
 static void *previous_inst;
@@ -200,21 +206,38 @@ static void count_nodes(void *inst)
             node_count = (size_t)mapping[i] + 1;
 }
 
-static void keep(const double *solve)
+static void reserve(void)
 {
     if (node_count > kept_size) {
-        kept = realloc(kept, node_count * sizeof *kept);
-        if (!kept)
+        double *grown = realloc(kept, node_count * sizeof *kept);
+        if (!grown)
             fail("out of memory");
+        kept = grown;
         kept_size = node_count;
     }
+}
+
+static void keep(const double *solve)
+{
+    reserve();
     memcpy(kept, solve, node_count * sizeof *kept);
     kept_length = node_count;
     have_kept = 1;
 }
 
+/* Nodes first mapped after the copy was taken, from the same accepted point */
+static void keep_new_nodes(const double *solve)
+{
+    reserve();
+    memcpy(kept + kept_length, solve + kept_length,
+           (node_count - kept_length) * sizeof *kept);
+    kept_length = node_count;
+}
+
 static void put_back(double *solve)
 {
+    if (kept_length < node_count)
+        fail("the kept solution is shorter than the nodes mapped, so it cannot be restored");
     memcpy(solve, kept, kept_length * sizeof *kept);
 }
 
@@ -230,6 +253,7 @@ static void setup_model(void *handle, void *model, SimParas *paras, InitInfo *in
 static uint32_t eval(void *handle, void *inst, void *model, SimInfo *info)
 {
     pass_log();
+    size_t known = node_count;
     count_nodes(inst);
     int transient = (info->flags & ANALYSIS_TRAN) && (info->flags & CALC_REACT_RESIDUAL);
     if (!transient) {
@@ -243,14 +267,24 @@ static uint32_t eval(void *handle, void *inst, void *model, SimInfo *info)
             if (debug)
                 fprintf(stderr, KIT_TAG ": attempt at %.6e rejected after %u iterations, retry at %.6e\n",
                         attempt_time, iteration, info->abstime);
+            first_pass = 0;
         } else {
             keep(info->prev_solve);
+            first_pass = 1;
         }
         in_attempt = 1;
         attempt_time = info->abstime;
+        attempt_inst = inst;
         iteration = 0;
         previous_inst = NULL;
         count_attempts++;
+    } else {
+        /* prev_solve holds the accepted point until the instance that opened
+         * the attempt is evaluated again, after the first solve */
+        if (inst == attempt_inst)
+            first_pass = 0;
+        if (node_count > known && first_pass)
+            keep_new_nodes(info->prev_solve);
     }
     return kit.eval(handle, inst, model, info);
 }

@@ -6,14 +6,19 @@
 - A short transient of two inverters and an rppd resistor is bit-identical
   with and without the libraries.
 - The short modulator run at tt, -0.5 FS, 12 cycles (2 us) of the first-cut
-  leaf cells (tests/cases/first_cut_cells.sp), which stops with 'timestep
+  leaf cells (tests/cases/first_cut_cells.sp) and deck settings
+  (tests/cases/first_cut_modulator_deck.sp), which stops with 'timestep
   too small' at 1.26 us on the kit's own psp103.osdi, completes with the
   library, which restores at least once at the end of iteration 101.
 - The library stops loudly without the kit's path, and the log checks fail
   on a stopped transient or missing counts.
+- Around a stand-in kit (tests/cases/restart_probe.c) whose first instance
+  maps only low nodes, a rejected first time step and an attempt past the
+  iteration limit restore every node, and a copy that misses a node stops
+  the run instead of restoring part of the vector.
 
-These tests need ngspice, the kit under $PDK_ROOT and `make restart`; any of
-them missing fails the test.
+These tests need ngspice, the kit under $PDK_ROOT, a C compiler and `make
+restart`; any of them missing fails the test.
 """
 
 import os
@@ -28,6 +33,7 @@ from fenland import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).parent / "cases"
+FIRST_CUT_DECK = CASES / "first_cut_modulator_deck.sp"
 
 
 def pdk_root():
@@ -88,7 +94,8 @@ def run_modulator(folder, *options):
                        SIGNOFF_NETLIST=str(leaf_netlist(folder)),
                        SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2", SIGNOFF_VIN_FS="-0.5")
     return subprocess.run([sys.executable, str(ROOT / "benches" / "modulator.py"),
-                           "--cycles", "12", *options], env=environment, cwd=ROOT,
+                           "--cycles", "12", "--deck", str(FIRST_CUT_DECK), *options],
+                          env=environment, cwd=ROOT,
                           capture_output=True, text=True, timeout=1200)
 
 
@@ -135,6 +142,41 @@ def test_library_refuses_another_model(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(tmp_path, "inverter.sp", environment)
     assert "not PSP103VA" in (tmp_path / "ngspice.log").read_text()
+
+
+def run_probe(folder, case, restore_from=101):
+    """Build the stand-in kit and the driver, and run one case of the driver."""
+    source = CASES / "restart_probe.c"
+    kit = folder / "probe_kit.osdi"
+    driver = folder / "restart_probe"
+    compiler = [os.environ.get("CC", "gcc"), "-std=c11", "-O2", "-Wall", "-Wextra", "-Werror"]
+    subprocess.run(compiler + ["-DPROBE_KIT", "-fPIC", "-shared", "-o", str(kit), str(source)],
+                   check=True)
+    subprocess.run(compiler + ["-o", str(driver), str(source), "-ldl"], check=True)
+    assert spice.RESTART.is_file(), "run `make restart` first"
+    environment = dict(os.environ, FENLAND_KIT_OSDI=str(kit),
+                       FENLAND_RESTART_ITER=str(restore_from))
+    return subprocess.run([str(driver), str(spice.RESTART), case], env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+ACCEPTED = [0.25 * node for node in range(10)]
+
+
+@pytest.mark.parametrize("case, restore_from", [
+    ("rejected_first_step", 101),
+    ("iteration_limit", 1),
+])
+def test_restore_covers_nodes_mapped_after_the_first_instance(tmp_path, case, restore_from):
+    result = run_probe(tmp_path, case, restore_from)
+    assert result.returncode == 0, result.stderr
+    assert [float(value) for value in result.stdout.split()] == ACCEPTED
+
+
+def test_restore_from_a_short_copy_stops(tmp_path):
+    result = run_probe(tmp_path, "node_after_first_pass")
+    assert result.returncode != 0
+    assert "shorter than the nodes mapped" in result.stderr
 
 
 COUNTS = ("restart: 3110 attempts, 591 restored after a rejected step, "

@@ -1,0 +1,3 @@
+* The cells of bench amp
+.subckt amp inp inn out vdd vss
+.ends amp

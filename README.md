@@ -119,24 +119,42 @@ open rows, are in doc/design_notes.rst.
 
 On a fresh machine with ngspice, the IHP SG13G2 kit under $PDK_ROOT and
 `signoff` installed, these two commands set the project up (Python packages
-and the restart library) and run the modulator at tt on one DC input
-(0.25 FS), then run the tests:
+and the restart libraries), draw and extract ota1, run the modulator at tt
+on one DC input (0.25 FS) with the model on the same input, and then run the
+tests:
 
     make setup modulator VIN=0.25
     make test
 
 The test command of the project, which CI runs, is `make check`: the pytest
-tests, then `make layout` and `signoff run` whole on signoff/modulator.toml
-and on signoff/ota1.toml. `signoff` is a tool
-that the project needs. Its last line alone says whether the design is
-signed off, and only SIGNOFF PASS is. SIGNOFF OPEN means that every failure
-is listed in signoff/pending, which CI prints first.
+tests, then `make extract` and `signoff run` whole on signoff/modulator.toml
+and on signoff/ota1.toml. `signoff` is a tool that the project needs. Its
+last line alone says whether the design is signed off, and only SIGNOFF PASS
+is. SIGNOFF OPEN means that every failure is listed in signoff/pending,
+which CI prints first.
 
-Other make targets: `make tables` rebuilds the gm/ID and delay tables in
-sizing/, `make sim BENCH=loop1 CORNER=slow_hot` runs one bench at one
-corner, `make layout` draws ota1 into build/gds/ota1.gds, and `make
-crossings` runs each block's shortest bench at the corner crossings of
-benches/crossings.toml.
+Every target that simulates builds what the configurations need first: the
+restart libraries and `make extract`, which draws ota1 into
+build/gds/ota1.gds, extracts it with Magic through `signoff extract` and
+merges the parallel fingers of each device (layout/merge.py) into
+build/merged/ota1.spice, the netlist that every bench simulates for ota1.
+
+| target | what it does |
+|---|---|
+| `make sim BENCH=loop1 CORNER=slow_hot` | one bench at one corner |
+| `make modulator VIN=0.25` | the whole modulator at tt on one DC input |
+| `make extract` | ota1 drawn, extracted and merged |
+| `make seeds` | the model's SNDR at fast_hot over ten noise seeds |
+| `make schematic-runs` | the benches that hold ota1 on its schematic, for the datasheet |
+| `make datasheet` | doc/datasheet.rst and its plots from the last sign-off run |
+| `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml |
+| `make tables` | the gm/ID and delay tables in sizing/ |
+
+The logic that acts during a conversion (the clock generator, the SR latch
+of the comparator and the reference driver) is drawn in transistors and
+simulated in every whole-circuit bench. The specification asks for no other
+logic, and the decimation filter is later work, so the project holds no RTL
+and no OpenROAD flow.
 
 ## 5. Run time
 
@@ -174,8 +192,9 @@ give the cause and the fix.
 
 ## 6. Packages
 
-The tests need numpy and pytest from PyPI, and the layout script gdstk
-(requirements.txt). The layout script also runs the kit's device PCells in
+The tests and the model need numpy and pytest from PyPI, the layout script
+gdstk, and the datasheet script matplotlib (requirements.txt). The layout
+script also runs the kit's device PCells in
 a Python that has KLayout's module, named by $PYTHON_EXE. The restart
 libraries need gcc and the C library headers (Debian's gcc and libc6-dev).
 ngspice 45, the IHP SG13G2 kit, KLayout's Python and `signoff` must already
