@@ -22,11 +22,11 @@ setup: restart
 # kit's psp103.osdi and r3_cmc.osdi (restart/restart.c, fenland/spice.py)
 restart: $(RESTART)
 
-build/restart/psp103_restart.osdi: restart/restart.c
+build/restart/psp103_restart.osdi: restart/restart.c restart/osdi.h
 	mkdir -p $(@D)
 	$(CC) -std=c11 -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ $< -ldl
 
-build/restart/r3_cmc_restart.osdi: restart/restart.c
+build/restart/r3_cmc_restart.osdi: restart/restart.c restart/osdi.h
 	mkdir -p $(@D)
 	$(CC) -std=c11 -O2 -Wall -Wextra -Werror -fPIC -shared \
 	    -DKIT_NAME='"r3_cmc"' -DKIT_FILE='"r3_cmc.osdi"' \

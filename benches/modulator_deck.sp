@@ -9,13 +9,11 @@ fenland-delta modulator, ${vin_fs} FS
 .include ${header}
 .include ${netlist}
 .include ${root}/cells/modulator.sp
-* Trapezoidal integration with a loose truncation-error check (trtol = 20),
-* KLU and a 10 ns step cap run 576 cycles about twice as fast as gear with a
-* 2 ns cap; charge on the capacitors is conserved either way, so the
-* bit-stream mean does not move. xmu = 0.4 damps the trapezoidal ringing
-* that stalled one slow_hot run in repeated Newton failures (design notes,
-* "CI time").
-.option method=trap xmu=0.4 reltol=1e-3 trtol=20 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
+* Trapezoidal integration with KLU and a 10 ns step cap, about 1.7 times
+* as fast as gear with a 2 ns cap on the same netlist. A looser
+* truncation-error check (trtol = 10 or 20) was faster again but stirred
+* the output common modes by up to 70 mV (design notes, "CI time").
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
 
 * supply, ramped from zero with every node at zero
 vsup  vdd 0 pwl(0 0 ${ramp} ${vdd})

@@ -13,7 +13,7 @@ fenland-delta power-up
 .include ${root}/cells/modulator.sp
 .param period = {1/6e6}
 .param ramp   = 2u
-.option method=trap xmu=0.4 reltol=1e-3 trtol=20 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
 
 * supply and bench sources ramping with it
 vsup  vdd_s 0 pwl(0 0 {ramp} {vdd})

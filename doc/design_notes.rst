@@ -446,6 +446,16 @@ figures at every corner and on the tt samples moved by less than 0.01 dB,
 left to the transient fallback: slow_cold, PH2, mismatch sample 5, which
 the sign-off does not run (its mismatch rows are at tt).
 
+Each AC run now also solves an op on the reloaded circuit and holds it to
+the 20 mV window before the AC run repeats that solve, in loop1, loop2 and
+ota1_loop, and the noise deck runs .noise straight after its checked op
+(design review H5). A first try of the noise deck solved an extra op
+between its AC and noise runs; ngspice then named the noise plots noise2
+and noise3, and the deck's `setplot noise1` failed at every corner, so the
+AC run moved after the noise run instead. Every figure of the four decks
+read the same as before at the four corners. On the merged netlist,
+slow_cold PH2 sample 5 no longer falls back.
+
 4.7 Resistor models outside the restart library
 -----------------------------------------------
 With the rppd delay resistors in the clock generator, the whole-circuit
@@ -472,7 +482,8 @@ Newton iteration, and 6.2 s into factoring and solving it. The run took
 10,948 time points and 61,496 iterations, so the levers are fewer device
 instances, fewer time points and fewer iterations. The accepted points
 crowd at the clock edges: with the settings chosen below, 50 of 77 points a
-cycle lie within 10 ns after the two CLK edges, about 7 iterations each.
+cycle lie within 10 ns after the two CLK edges, about 7 iterations each
+(with trtol = 20, the first choice below).
 
 Levers measured. Each run below is the whole modulator at tt and +0.25 FS
 from a cold start with the restart libraries, five or six runs side by side
@@ -552,7 +563,7 @@ on eight cores, timed as the CPU time of ngspice.
      - 383
      - 64,968
    * - merged
-     - trapezoidal, 10 ns, trtol = 20, KLU (chosen)
+     - trapezoidal, 10 ns, trtol = 20, KLU (first choice)
      - 120
      - 99
      - 10,156
@@ -588,14 +599,13 @@ either integration method whatever the step, so a looser truncation-error
 check moves the path of a settling edge and not the charge that an
 integrator holds at the end of its phase.
 
-Chosen. ota1 is simulated from Magic's extraction with the parallel fingers
-of each device merged (layout/merge.py, run by `make extract`), which
-signoff takes through the extracted key after matching it to the schematic
-(42 MOS instances and every wiring capacitor kept), and the whole-circuit
-decks run trapezoidal integration at reltol = 1e-3 with trtol = 20, KLU and
-a 10 ns step cap. reltol stays at 1e-3, the figure behind the earlier
-comparisons with gear. Run for all 576 cycles with these settings (CPU time
-of each run, four side by side):
+First choice. ota1 is simulated from Magic's extraction with the parallel
+fingers of each device merged (layout/merge.py, run by `make extract`),
+which signoff takes through the extracted key after matching it to the
+schematic (42 MOS instances and every wiring capacitor kept). The
+whole-circuit decks first ran trapezoidal integration at reltol = 1e-3 with
+trtol = 20, KLU and a 10 ns step cap. Run for all 576 cycles with these
+settings (CPU time of each run, four side by side):
 
 .. list-table::
    :header-rows: 1
@@ -627,7 +637,30 @@ of each run, four side by side):
 
 In the sign-off run of 2bb6a28 (gear, 2 ns, Magic's netlist) the same
 points gave 0.503906, -0.503906 and -0.500000: one bit of 512 either way,
-as any small change of the loop moves it.
+as any small change of the loop moves it. The sign-off run of commit
+8b637bb with trtol = 20 and xmu = 0.4 (4.10) took 16.2 minutes on eight
+cores and 112.4 CPU-minutes, every modulator point within one bit, but its
+startup runs showed the fault of 4.11, and the decks now run plain
+trapezoidal integration with KLU and the 10 ns cap (4.11).
+
+Two side effects of the merged netlist. `signoff extract` returns the
+project's own netlist once the extracted key is set, so `make extract` asks
+for Magic's netlist with the key emptied (`-D merged=`) before it merges.
+The mismatch samples change with the netlist: Magic's netlist draws the
+mismatch of every finger on its own, the merged one draws each device once
+at its whole area, so the eight samples of pm_ota1_mismatch are other
+circuits, and the worst of them moved from 52.25 degrees (sample 7) to
+45.41 degrees (samples 6 to 8 below 55 in both phases). Both miss 55, and
+the spread of the samples, not the netlist, is the open fault (design
+review F4). The nominal figures moved little: ota1_loop 61.90 to 74.00
+degrees against 61.24 to 72.90 on Magic's netlist, loop1 at tt 57.03 and
+62.54 degrees against 57.12 and 61.81.
+
+The restart tests run a 12-cycle modulator case that stops at 1.26 us on
+the kit's own library. With the new settings the same case runs through,
+so the test keeps the deck of the first cut as its own input
+(tests/cases/first_cut_modulator_deck.sp), beside the first-cut cells it
+already kept.
 
 4.10 Stalled slow_hot transient
 -------------------------------
@@ -641,9 +674,82 @@ ringing there kept Newton from converging at the grown step. The same point
 with xmu = 0.4, which mixes some backward Euler into the trapezoidal rule,
 passed that instant and finished all 576 cycles in 398 CPU-seconds, with a
 mean of 0.496094 (0.39% FS) and 0.268 mW; with a 5 ns cap and xmu = 0.5 it
-also passed, in 467 s, and with trtol = 7 it was still slower than the
-chosen settings when stopped at 70.4 us. The whole-circuit decks now use
-xmu = 0.4.
+also passed, in 467 s, and so did the default trtol = 7 with the 10 ns cap
+(stopped at 70.43 us, past the stall, to free the core). xmu = 0.4 was kept
+until 4.11 showed the looser truncation-error check itself at fault.
+
+4.11 Common modes stirred by a loose truncation-error check
+-----------------------------------------------------------
+In the sign-off run of 8b637bb the startup bench gave no figure at tt,
+where the gear runs before had given 3.1 us: the common mode of x2, read on
+the rising edge of CLK, jumped between -9 and +70 mV from cycle to cycle
+instead of holding near +20 mV. The power-up run at tt (25 us, tt header,
+merged ota1) was repeated with other settings, and the common modes read
+every tenth cycle after 3 us were compared with gear at a 2 ns cap:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings (trapezoidal unless named)
+     - x1 common mode (mV)
+     - x2 common mode (mV)
+     - CPU time (s)
+   * - gear, 2 ns (reference)
+     - 7 to 11
+     - 16 to 28
+     - 287
+   * - 2 ns, KLU
+     - 7 to 11
+     - 13 to 26
+     - 205
+   * - 10 ns, KLU
+     - 5 to 9
+     - 11 to 26
+     - 171
+   * - 10 ns, KLU, xmu = 0.4
+     - 9 to 14
+     - 16 to 31
+     - 196
+   * - 10 ns, KLU, trtol = 10
+     - 7 to 10
+     - 17 to 31
+     - 143
+   * - 10 ns, KLU, trtol = 10, xmu = 0.4
+     - 7 to 13
+     - 10 to 32
+     - 144
+   * - 10 ns, KLU, trtol = 14, xmu = 0.4
+     - 9 to 33
+     - 12 to 29
+     - 121
+   * - 10 ns, KLU, trtol = 20
+     - -12 to 28
+     - -3 to 59
+     - 114
+   * - 10 ns, KLU, trtol = 20, xmu = 0.4
+     - -22 to 28
+     - -9 to 70
+     - 104
+   * - gear, 10 ns, KLU, trtol = 20
+     - 8 to 13
+     - 9 to 23
+     - 205
+   * - gear, 10 ns, KLU, trtol = 40
+     - 0 to 13
+     - 3 to 31
+     - 117
+
+At fast_hot the reference read x2 at 4 to 8 mV; trtol = 10 read up to 34
+(xmu = 0.5) and 49 mV (xmu = 0.4), gear with trtol = 20 up to 26 mV, and
+the plain trapezoidal rule with a 10 ns cap 4 to 11 mV (182 s against 283 s
+for the reference). At slow_cold and slow_hot trtol = 10 with xmu = 0.4
+read the same as the reference. The output common modes are set by the
+switched-capacitor CMFB, whose charge moves in steps at every phase edge,
+and a loose truncation-error check lets the integration carry a wrong
+slope across those steps. The differential bit-stream means did not show
+it, but the startup row and the CMFB reads do, so the whole-circuit decks
+run the trapezoidal rule with ngspice's own trtol, KLU and the 10 ns cap,
+about 1.65 times the CPU time of the first choice.
 
 5. Model
 ========

@@ -834,10 +834,13 @@ misses.
      - ota1 is simulated from Magic's extraction with the parallel
        fingers merged (layout/merge.py, `make extract`), taken by signoff
        through its extracted key after an LVS match. The whole-circuit
-       decks run trapezoidal integration at reltol = 1e-3 with trtol = 20,
-       KLU and a 10 ns step cap. A 120-cycle run at tt went from 185 s to
-       99 s on the merged netlist, and a 60-cycle run from 208 s (as
-       landed) to about 50 s (design notes, "CI time").
+       decks run trapezoidal integration at reltol = 1e-3 with KLU and a
+       10 ns step cap. A 60-cycle run at tt took 208 s as landed (gear,
+       2 ns, Magic's netlist), 132 s on the merged netlist and 94 s with
+       the trapezoidal rule as well; a looser truncation-error check
+       (trtol = 20) halved that again but stirred the output common modes
+       and was dropped after one sign-off run (design notes, "CI time" and
+       "Common modes stirred by a loose truncation-error check").
      - The README's wall and CPU times of a clean .ci/run (section 5 of
        the README).
    * - H5

@@ -298,33 +298,14 @@ def read_sweep(path, names):
     """(scale, {name: values}) of a wrdata file whose scale may fall.
 
     A DC sweep run from the operating point outwards writes a falling
-    scale, which read_wrdata refuses. Every line must hold the scale before
-    each vector, the scale must move one way, and every value be finite.
+    scale, so the scale need only move one way.
     """
     try:
-        lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
+        scale, columns = read_wrdata(path, names, either_way=True)
+    except WaveformError as error:
+        raise BlockError(str(error)) from error
+    if len(scale) < 3:
         raise BlockError(f"{path}: fewer than three points")
-    scale, columns = [], {name: [] for name in names}
-    for number, fields in enumerate(lines, start=1):
-        if len(fields) != 2 * len(names):
-            raise BlockError(f"{path}:{number}: {len(fields)} columns, expected {2 * len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise BlockError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise BlockError(f"{path}:{number}: a value is not finite")
-        if any(values[2 * index] != values[0] for index in range(len(names))):
-            raise BlockError(f"{path}:{number}: the scale columns differ")
-        scale.append(values[0])
-        for index, name in enumerate(names):
-            columns[name].append(values[2 * index + 1])
-    steps = [later - earlier for earlier, later in zip(scale, scale[1:])]
-    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
-        raise BlockError(f"{path}: the sweep does not move one way")
     return scale, columns
 
 

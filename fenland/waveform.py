@@ -10,12 +10,13 @@ class WaveformError(ValueError):
     """A waveform file that is missing, empty or not in wrdata form."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, either_way=False):
     """Return (time, {name: values}) from a wrdata file of the given vectors.
 
     wrdata writes a scale column before every vector, so a file of n vectors
     has 2 n columns per line. Every line must parse, and every scale column
-    must equal the first one.
+    must equal the first one. The scale must rise, or with either_way (a DC
+    sweep run outwards from its operating point) move one way.
     """
     try:
         with open(path) as handle:
@@ -47,6 +48,9 @@ def read_wrdata(path, names):
 
     if len(time) < 2:
         raise WaveformError(f"{path}: fewer than two points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveformError(f"{path}: time does not increase")
+    steps = [later - earlier for earlier, later in zip(time, time[1:])]
+    if not all(step > 0 for step in steps) and not (
+            either_way and all(step < 0 for step in steps)):
+        raise WaveformError(f"{path}: the scale does not move one way" if either_way
+                            else f"{path}: time does not increase")
     return time, columns

@@ -149,7 +149,8 @@ def run_probe(folder, case, restore_from=101):
     source = CASES / "restart_probe.c"
     kit = folder / "probe_kit.osdi"
     driver = folder / "restart_probe"
-    compiler = [os.environ.get("CC", "gcc"), "-std=c11", "-O2", "-Wall", "-Wextra", "-Werror"]
+    compiler = [os.environ.get("CC", "gcc"), "-std=c11", "-O2", "-Wall", "-Wextra", "-Werror",
+                f"-I{ROOT / 'restart'}"]
     subprocess.run(compiler + ["-DPROBE_KIT", "-fPIC", "-shared", "-o", str(kit), str(source)],
                    check=True)
     subprocess.run(compiler + ["-o", str(driver), str(source), "-ldl"], check=True)

@@ -173,9 +173,15 @@ takes proportionally longer.
 
 The whole-circuit benches start every node at zero and ramp the supply and
 sources in 0.5 us (2 us in the startup bench), because the operating point
-of the switched-capacitor circuit does not converge. They run with
-reltol = 1e-3 and a time step of at most 2 ns. Each input pin carries 1 pF
-of pad and board capacitance beside its 100 Ohm source.
+of the switched-capacitor circuit does not converge. They run trapezoidal
+integration at reltol = 1e-3 with KLU and a time step of at most 10 ns, and
+simulate ota1 from its extraction with the fingers of each device merged.
+Both together make a run about 2.5 times faster than the gear integration
+with a 2 ns cap on Magic's netlist that the first cut used. A looser
+truncation-error check was faster again but stirred the output common modes
+(design notes, "CI time" and "Common modes stirred by a loose
+truncation-error check"). Each input pin carries 1 pF of pad and board
+capacitance beside its 100 Ohm source.
 
 These two benches are command benches (benches/modulator.py and
 benches/startup.py) that fill a plain deck (benches/modulator_deck.sp,
