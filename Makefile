@@ -116,7 +116,11 @@ seeds: restart extract
 	signoff sim signoff/modulator.toml model --corner fast_hot --at seeds=10 \
 	    --out build/signoff/seeds
 
+# Both runs go ahead whatever the first gives; the target fails if either does
 schematic-runs: restart extract
+	status=0; \
 	signoff sim signoff/modulator.toml loop1 slew noise settling model --schematic \
-	    --out build/signoff/schematic.modulator
-	signoff sim signoff/ota1.toml ota1_loop --schematic --out build/signoff/schematic.ota1
+	    --out build/signoff/schematic.modulator || status=1; \
+	signoff sim signoff/ota1.toml ota1_loop --schematic \
+	    --out build/signoff/schematic.ota1 || status=1; \
+	exit $$status

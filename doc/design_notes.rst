@@ -764,3 +764,14 @@ rest. Of an error e at the end of PH2, e Cs/(Cs + Cf + Cp) remains, about a
 third in the first integrator. At slow_hot, where ota1 slews for most of
 its window, the model gave 66.0 dB, and 75.3 dB with the share counted
 (sndr_noiseless 78.4 dB), from the same block benches.
+
+5.2 One bit of the transistors' DC error
+----------------------------------------
+The model gives exactly -0.5, -0.25, 0, 0.25 and 0.5 at the eleven points
+of the sign-off run of c5d4cdc, where the transistors give one bit of 512
+off at six of them (0.3906% FS, section 6 of the review). The measured
+offsets are too small to move it: the charge injection of the input
+switches reads -64 uV at tt and -35 uV at slow_cold at +0.5 FS, and the
+model's mean stays at 0.5 for any input shift within 0.1% FS, where the
+transistors' one bit would need a shift of 0.2 to 0.4% FS. The source of
+that bit was not found. model_agreement is met, one bit inside 0.5% FS.

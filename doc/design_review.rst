@@ -841,8 +841,10 @@ misses.
        (trtol = 20) halved that again but stirred the output common modes
        and was dropped after one sign-off run (design notes, "CI time" and
        "Common modes stirred by a loose truncation-error check").
-     - The README's wall and CPU times of a clean .ci/run (section 5 of
-       the README).
+     - The sign-off run of .ci/run on commit c5d4cdc in a clean clone with
+       an empty HOME: 24.9 minutes on eight cores and 162.9 CPU-minutes
+       (README, section 5), every modulator point within one bit of its
+       input.
    * - H5
      - The loop decks checked the 20 mV output window only at the first
        operating point. Each later AC run re-solved its own, and one that
@@ -887,4 +889,123 @@ misses.
      - tests/test_make.py: `make -n` of the README's first command in a
        copy of the committed files with no build folder draws ota1,
        extracts and merges it before it simulates, and so do sim, signoff
-       and crossings.
+       and crossings. The command itself, run on a fresh clone of commit
+       c5d4cdc with an empty HOME on 24 December 2026, ended with exit 0
+       after 697 s: a mean of exactly 0.25, 0.306 mW and a model difference
+       of 0% FS.
+
+The eleven whole-modulator points of the sign-off run of commit c5d4cdc,
+each a 576-cycle transient with both restart libraries and the model on the
+same input, completed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input (FS)
+     - Mean
+     - Error (% FS)
+     - Power (mW)
+     - Model mean
+     - Model difference (% FS)
+     - Restores after a rejected step
+     - Restores after iteration 101
+   * - tt
+     - -0.5
+     - -0.503906
+     - 0.3906
+     - 0.28996
+     - -0.500000
+     - 0.3906
+     - 17,483
+     - 30
+   * - tt
+     - -0.25
+     - -0.250000
+     - 0.0000
+     - 0.30613
+     - -0.250000
+     - 0.0000
+     - 16,268
+     - 46
+   * - tt
+     - 0
+     - 0.000000
+     - 0.0000
+     - 0.31128
+     - 0.000000
+     - 0.0000
+     - 16,063
+     - 29
+   * - tt
+     - 0.25
+     - 0.250000
+     - 0.0000
+     - 0.30614
+     - 0.250000
+     - 0.0000
+     - 16,210
+     - 35
+   * - tt
+     - 0.5
+     - 0.503906
+     - 0.3906
+     - 0.28980
+     - 0.500000
+     - 0.3906
+     - 17,490
+     - 32
+   * - slow_cold
+     - -0.5
+     - -0.503906
+     - 0.3906
+     - 0.23606
+     - -0.500000
+     - 0.3906
+     - 15,856
+     - 305
+   * - slow_cold
+     - 0.5
+     - 0.496094
+     - 0.3906
+     - 0.23635
+     - 0.500000
+     - 0.3906
+     - 15,786
+     - 226
+   * - slow_hot
+     - -0.5
+     - -0.500000
+     - 0.0000
+     - 0.25961
+     - -0.500000
+     - 0.0000
+     - 14,304
+     - 15
+   * - slow_hot
+     - 0.5
+     - 0.500000
+     - 0.0000
+     - 0.25952
+     - 0.500000
+     - 0.0000
+     - 14,334
+     - 6
+   * - fast_hot
+     - -0.5
+     - -0.500000
+     - 0.0000
+     - 0.40365
+     - -0.500000
+     - 0.0000
+     - 17,241
+     - 230
+   * - fast_hot
+     - 0.5
+     - 0.496094
+     - 0.3906
+     - 0.40438
+     - 0.500000
+     - 0.3906
+     - 17,103
+     - 223

@@ -54,66 +54,70 @@ is captured on the rising edge.
 ## 3. Results
 
 Every figure below comes from the sign-off run of `.ci/run` on commit
-2bb6a28 in a clean clone with an empty HOME, on 23 December 2026. It ended
-with exit 0 after 4,073 s: SIGNOFF OPEN for the modulator, every failure of
+c5d4cdc in a clean clone with an empty HOME, on 24 December 2026. It ended
+with exit 0 after 1,496 s: SIGNOFF OPEN for the modulator, every failure of
 which stands in signoff/pending, and SIGNOFF PASS for ota1. ota1 is
-simulated from its extracted layout in every bench; the other blocks are
-schematics with estimated wire loads. The worst corner is given with the
-limit. Rows not met stand in signoff/pending.
+simulated from its extracted layout (Magic's extraction with the fingers of
+each device merged) in every bench, and the other blocks are schematics with
+estimated wire loads. The model rows come from the Python model with its
+parameters from block benches at the same corner, and its noise is a
+.noise estimate. The worst corner is given with the limit. The datasheet
+(doc/datasheet.rst, made by `make datasheet` from this run) gives every row
+with its minimum, typical and maximum over the corners, the schematic
+figures beside the extracted ones, the mismatch samples and the plots.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | function_typical, DC transfer at five inputs (% FS) | 1 | 0.3906 | tt, -0.5 and +0.5 FS | met |
-| dc_tracking (% FS) | 1 | 0.3906 | tt and fast_hot | met |
-| power (mW) | 0.7 | 0.28901 (0.31046 at 0 FS, in the function_typical runs) | tt, -0.5 FS | met |
-| startup (us) | 20 | 3.095 at tt and 18.929 at slow_hot; no figure at slow_cold and fast_hot | slow_cold, fast_hot | open |
+| dc_tracking (% FS) | 1 | 0.3906 | tt, slow_cold, fast_hot | met |
+| power (mW) | 0.7 | 0.28996 | tt, -0.5 FS | met |
+| startup (us) | 20 | 3.095 at tt and slow_hot; no figure at slow_cold and fast_hot | slow_cold, fast_hot | open |
+| sndr, model (dB) | 80 | 75.325 (79.146 at tt) | slow_hot | open |
+| sndr_stretch, model (dB) | 86 | 79.146 | tt | stretch, printed |
+| model_agreement (% FS) | 0.5 | 0.3906 | tt, slow_cold, fast_hot | met |
+| loop_sndr, project row, model (dB) | 86 | 87.874 | slow_cold | met |
 | noise, .noise estimate (uVrms) | 12 | 23.655 | slow_hot | open |
-| settling (ns) | 70 | 77.271 | slow_hot, edge = 1 | open |
-| slew_ratio_ota1 | 4 | 3.876 | fast_hot | open |
+| settling (ns) | 70 | 77.256 | slow_hot, edge = 1 | open |
+| slew_ratio_ota1 | 4 | 3.975 | fast_hot | open |
 | slew_ratio_ota2 | 4 | 4.207 | fast_hot | met |
-| slew_ratio_mismatch, 8 samples | 4 | 6.610 | tt, sample 7 | met |
+| slew_ratio_mismatch, 8 samples | 4 | 5.063 | tt, sample 7 | met |
 | gain_ota1 (dB) | 46 | 51.054 | fast_hot, PH1 | met |
-| pm_ota1 (deg) | 55 | 57.124 | tt, PH1 | met |
-| cm_pm_ota1 (deg) | 55 | 99.515 | tt, PH2 | met |
+| pm_ota1 (deg) | 55 | 57.025 | tt, PH1 | met |
+| cm_pm_ota1 (deg) | 55 | 99.794 | tt, PH2 | met |
 | gain_ota2 (dB) | 46 | 49.678 | fast_hot, PH1 | met |
 | pm_ota2 (deg) | 55 | 63.573 | tt, PH1 | met |
 | cm_pm_ota2 (deg) | 55 | 99.570 | tt, PH2 | met |
-| pm_ota1_mismatch, project row, 8 samples (deg) | 55 | 52.25 (signoff sim of loop1 on the same cells and benches); sample 6 gives no figure | tt, PH1 | open |
+| pm_ota1_mismatch, project row, 8 samples (deg) | 55 | 45.409 | tt, PH1, sample 7 | open |
 | cm_error_ota1 / cm_error_ota2, project rows (mV) | 20 | 13.068 / 6.519 | slow_hot | met |
 | vcmi_margin_tail / vcmi_margin_input, project rows (mV) | 100 | 242.87 / 270.69 | slow_cold | met |
-| vcmi_recovery, project row (ns) | 30 | 24.184 | slow_hot | met |
+| vcmi_recovery, project row (ns) | 30 | 23.762 | slow_hot | met |
 | clock_node_low / clock_node_high, project rows (V) | -0.05 / 0.05 | -0.039 / 0.047 | slow_cold | met |
-| bs_after_clk_fall, project row (ns) | 0 | 0.94 | fast_hot | met |
-| bs_capture_margin, project row (ns) | 40 | 80.93 | slow_cold | met |
-| sndr, sndr_stretch, model_agreement | 80 dB, 86 dB, 0.5% FS | not built | | open: the model is later work |
+| bs_after_clk_fall, project row (ns) | 0 | 0.9365 | fast_hot | met |
+| bs_capture_margin, project row (ns) | 40 | 80.931 | slow_cold | met |
+| pm_ota1_ph2, ota1 alone, extracted (deg) | 55 | 61.905 | tt | met |
 
-In the same run the planted fault ota1_compensation_halved was caught
-(pm_ota1 37.85 degrees at tt), and ota1_shunt_starves_mirror was not: it
-lowers gain_ota1, but its slow_hot runs are voided by the loop bench's 20 mV
+The sndr row misses at every corner (75.3 to 79.9 dB). The model's noise
+shares show the cause: ota1's .noise estimate of 15.7 to 21.9 uVrms in
+band against the 5 uVrms that the noise budget allows it (row noise), and
+at slow_hot also ota1's slewing in its window (78.4 dB without noise, row
+settling). The loop filter alone, with the drawn capacitor ratios and ideal
+OTAs, gives 87.9 to 88.2 dB (row loop_sndr). The model's SNDR at fast_hot
+over noise seeds 1 to 10 spans 76.98 to 78.28 dB (`make seeds`, run on
+the same code on 24 December 2026, all ten below 80 dB).
+
+In the same run the planted faults ota1_compensation_halved (pm_ota1 37.32
+degrees at tt) and model_resonator_oversized (a resonator capacitor of nine
+times its size, loop_sndr 65.72 dB at slow_hot) were caught, and in the
+ota1 configuration ota1_missing_top_via was caught by LVS.
+ota1_shunt_starves_mirror was not: it lowers gain_ota1 to 41.5 dB at
+slow_cold, but its slow_hot runs are voided by the loop bench's 20 mV
 output check, and it stands in signoff/pending as a miss.
 
-The rows of ota1 alone are listed below, from `signoff sim
-signoff/ota1.toml ota1_loop`, with and without --schematic, on 23 December
-2026, on the committed layout (400 fF CMFB sense capacitors).
-
-| row | limit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| pm_ota1_ph2, extracted (deg) | 55 | 61.24 | 65.73 | 64.58 | 72.90 |
-| pm_ota1_ph2, schematic (deg) | 55 | 66.95 | 71.01 | 69.62 | 76.22 |
-
-The drawn ota1 (doc/ota1_layout.png, written by layout/plot.py) has no DRC
-error and matches its schematic in LVS (48 devices, 13 ports). The planted
-layout fault is caught by LVS. Of the two planted circuit faults, the one
-that halves the compensation capacitors is aimed at pm_ota1; the one that
-starves the mirror lowers gain_ota1 but voids its slow_hot runs through the
-loop bench's 20 mV output check, and stands in signoff/pending as a miss.
-
-The eleven whole-modulator points of that run with the restore counts of
-the restart libraries (section 5), the crossings and every review finding
-with its run are in doc/design_review.rst. The noise figure is a .noise estimate of ota1
-referred to its own differential input, plus kT/C of Cs1 at the corner's
-temperature. Each failure met while designing, and the attempts behind the
-open rows, are in doc/design_notes.rst.
+The logic that acts during a conversion is in transistors (section 4). The
+whole-modulator points of this run, the review findings with their runs
+and the crossings are in doc/design_review.rst, and each failure met while
+designing, with the attempts behind the open rows, is in
+doc/design_notes.rst.
 
 ## 4. Set-up and use
 
@@ -158,18 +162,22 @@ and no OpenROAD flow.
 
 ## 5. Run time
 
-The whole .ci/run of commit 2bb6a28 in a clean clone with an empty HOME
-took 4,073 s (67.9 minutes) on eight cores on 23 December 2026 and ended
-with exit 0 (SIGNOFF OPEN for the modulator, SIGNOFF PASS for ota1); its
-spec check took 4,002 s. Eight of the eleven 576-cycle modulator
-transients ran first, side by side, in 27 to 31 minutes each; the other
-three tt points then took 37 minutes each beside the four startup runs
-(8 to 9 minutes each) and the block benches. The modulator bench has
-`minutes = 90` and the startup bench `minutes = 45`, set after the run of
-commit 7cb8c7a, in which the limit of 45 minutes was too short for runs
-sharing the cores. The run is above the
-30-minute aim and inside the 120-minute limit. A machine with fewer cores
-takes proportionally longer.
+The whole .ci/run of commit c5d4cdc in a clean clone with an empty HOME took
+1,496 s (24.9 minutes) of wall time on eight cores on 24 December 2026, with
+162.4 minutes of user and 0.5 minutes of system CPU time (162.9
+CPU-minutes), measured with `time`, and ended with exit 0. The spec check
+of the modulator took 1,382 s. From the times of its run folders, the
+eleven 576-cycle modulator runs (each with the model's block decks on its
+input) took about 127 of the CPU-minutes, the eight settling runs 16, the
+four power-up runs 11 and every other bench about 6. On a machine with two
+cores the same run should take about 82 minutes, half its CPU time, inside
+the 120-minute limit (estimated, not run on two cores). On eight cores it is
+inside 45 minutes and above the 30-minute aim. The run of commit 8b637bb, with a looser
+truncation-error check in the whole-circuit decks, took 16.2 minutes and
+112.4 CPU-minutes, but stirred the output common modes (design notes,
+"Common modes stirred by a loose truncation-error check"). The landed first
+cut took 68 minutes on eight cores, and 83 minutes with 523 CPU-minutes in
+a clean rerun (design review, finding H4).
 
 The whole-circuit benches start every node at zero and ramp the supply and
 sources in 0.5 us (2 us in the startup bench), because the operating point
