@@ -73,9 +73,12 @@ xsp    vdd 0 inp refp refn vcmi vgp ph1 ph1b ph1e ph2e rppb rnp sampler
 xsn    vdd 0 inn refp refn vcmi vgn ph1 ph1b ph1e ph2e rpnb rnn sampler
 
 * The virtual grounds are reached only after the sampled charge is read.
-* They are copies of VCMI, so that the switches do not load the bias.
-bvgp   vgp    0      v = v(vcmi)
-bvgn   vgn    0      v = v(vcmi)
+* Each stands for ota1's input side: Cf1 to VCMI, and a DC path that does
+* not load the bias.
+xcvgp  vgp    vcmi   cap_cmim w={cf1_w} l={cf1_l}
+xcvgn  vgn    vcmi   cap_cmim w={cf1_w} l={cf1_l}
+rvgp   vgp    vcmi   1meg
+rvgn   vgn    vcmi   1meg
 
 .control
 set num_threads=1

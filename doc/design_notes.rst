@@ -771,7 +771,10 @@ The model gives exactly -0.5, -0.25, 0, 0.25 and 0.5 at the eleven points
 of the sign-off run of c5d4cdc, where the transistors give one bit of 512
 off at six of them (0.3906% FS, section 6 of the review). The measured
 offsets are too small to move it: the charge injection of the input
-switches reads -64 uV at tt and -35 uV at slow_cold at +0.5 FS, and the
+switches reads -60 uV at tt and -26 uV at slow_cold at +0.5 FS (block decks
+of fenland/blocks.py run by hand on 24 December 2026, after the virtual
+grounds of the clock deck were given Cf1 in place of a controlled source
+copying VCMI, which had read -64 uV at tt), and the
 model's mean stays at 0.5 for any input shift within 0.1% FS, where the
 transistors' one bit would need a shift of 0.2 to 0.4% FS. The source of
 that bit was not found. model_agreement is met, one bit inside 0.5% FS.
