@@ -9,7 +9,8 @@ with the restart library in place of the kit's psp103.osdi (fenland/spice.py).
 Prints cm_settle_us, the instant from which both integrator output common
 modes hold within 30 mV of VCM (read once per cycle on the rising edge of
 CLK), settle_us, the first toggle of BS after that, and the restart library's
-restore counts.
+restore counts. A run whose common modes end outside the band, or whose BS
+stops toggling, gives the run's length (25 us) as its figure.
 """
 
 import pathlib
@@ -52,25 +53,38 @@ def main():
     if len(edges) < 2:
         sys.exit("startup: the clock never ran")
     held = []
+    settled = True
     for first, second in (("x1p", "x1n"), ("x2p", "x2n")):
         common = [(p + n) / 2 for p, n in zip(columns[first], columns[second])]
         samples = [settling.interpolate(time, common, edge) for edge in edges]
         print(f"{first[:2]}_cm_end_mv = {(samples[-1] - VCM) * 1e3:.1f}")
         if abs(samples[-1] - VCM) > BAND:
-            sys.exit(f"startup: {first[:2]} common mode ends {samples[-1]:.3f} V")
+            settled = False
+            continue
         outside = [index for index, value in enumerate(samples) if abs(value - VCM) > BAND]
         held.append(edges[outside[-1] + 1] if outside else edges[0])
+
+    # A run that never settles reads as the run's length, a failing figure
+    # rather than none.
+    if not settled:
+        print(f"startup: a common mode ends outside {BAND * 1e3:.0f} mV of VCM, "
+              f"so the run's length stands as the figure", file=sys.stderr)
+        print(f"cm_settle_us = {time[-1] * 1e6:.3f}")
+        print(f"settle_us = {time[-1] * 1e6:.3f}")
+        return
     common_mode = max(held)
 
     # then the bit stream toggles
     toggles = sorted(settling.edges(time, columns["bs"], vdd / 2) +
                      settling.edges(time, columns["bs"], vdd / 2, rising=False))
     after = [t for t in toggles if t > common_mode]
-    if len(after) < TOGGLES:
-        sys.exit(f"startup: BS toggles {len(after)} times after the common modes settle")
     print(f"cm_settle_us = {common_mode * 1e6:.3f}")
+    if len(after) < TOGGLES:
+        print(f"startup: BS toggles {len(after)} times after the common modes settle, "
+              f"so the run's length stands as the figure", file=sys.stderr)
+        print(f"settle_us = {time[-1] * 1e6:.3f}")
+        return
     print(f"settle_us = {after[0] * 1e6:.3f}")
-
 
 if __name__ == "__main__":
     main()

@@ -751,6 +751,20 @@ it, but the startup row and the CMFB reads do, so the whole-circuit decks
 run the trapezoidal rule with ngspice's own trtol, KLU and the 10 ns cap,
 about 1.65 times the CPU time of the first choice.
 
+4.12 Layouts drawn at once
+--------------------------
+The CI run of 33f24ea failed in the faults check, and a clean-clone run of
+the same commit here ended open only by chance. The two circuit faults
+rebuild ota1 with ``make extract`` in their own copies of the project at
+the same time, and the kit's PCell library writes each preprocessed module
+to a fixed name in the temporary folder, imports it and deletes it. The
+second build found the file gone, so its layout step failed and the fault
+counted as a build failure, which is no catch. In the CI run this hit
+ota1_compensation_halved, and in the run here ota1_shunt_starves_mirror.
+Four layouts started at once on the old script failed in four of eight
+tries. layout/ota1.py now gives the kit's Python its own TMPDIR, eight
+of eight such builds finished, and tests/test_layout.py draws four at once.
+
 5. Model
 ========
 

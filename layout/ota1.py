@@ -169,9 +169,14 @@ layout.write(path, options)
 def kit_cells(specs):
     if not KIT_PYTHON:
         sys.exit("ota1.py: PYTHON_EXE must name KLayout's Python")
+    # The kit's PCell library writes its preprocessed modules under a fixed
+    # name in the temporary folder and deletes them after import, so two
+    # layouts drawn at once race on that file. Each run gets its own TMPDIR.
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "kit.gds")
-        subprocess.run([KIT_PYTHON, "-c", PCELL_SCRIPT, json.dumps(specs), path], check=True)
+        environment = dict(os.environ, TMPDIR=folder)
+        subprocess.run([KIT_PYTHON, "-c", PCELL_SCRIPT, json.dumps(specs), path],
+                       check=True, env=environment)
         library = gdstk.read_gds(path, unit=1e-6)
     cells = {cell.name: cell for cell in library.cells}
     missing = [name for name, _, _ in specs if name not in cells]

@@ -4,6 +4,8 @@
 import collections
 import os
 import pathlib
+import subprocess
+import sys
 
 import gdstk
 import pytest
@@ -101,3 +103,16 @@ def test_layout_labels_every_port(tmp_path):
     labels = [label.text for label in top[0].labels
               if (label.layer, label.texttype) == ota1.METAL3_PIN]
     assert sorted(labels) == sorted(ota1.PORTS)
+
+
+def test_layouts_drawn_at_once_all_finish(tmp_path):
+    # The planted faults draw ota1 in several copies of the project at once.
+    assert os.environ.get("PYTHON_EXE"), "PYTHON_EXE must name KLayout's Python"
+    script = ROOT / "layout" / "ota1.py"
+    runs = [subprocess.Popen([sys.executable, str(script), str(tmp_path / f"ota1_{index}.gds")],
+                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for index in range(4)]
+    outputs = [run.communicate()[0] for run in runs]
+    failed = [output[-2000:] for run, output in zip(runs, outputs) if run.returncode != 0]
+    assert not failed, failed
+    assert all((tmp_path / f"ota1_{index}.gds").stat().st_size > 0 for index in range(4))
