@@ -7,7 +7,9 @@ fenland-delta first integrator settling
 * alternating bring x1 near zero, then one cycle with
 * 0.1 V of differential input against the chosen reference makes a 0.3 V
 * step (k1 = 0.5). Integrator2, the adder and the comparator load x1 as in
-* the modulator. settling_post.py reads the step from settling.txt.
+* the modulator. The integrating phase of that cycle is held 400 ns longer
+* than a normal one, so settling_post.py reads the step against its settled
+* value in settling.txt.
 
 .include cells/modulator.sp
 .param edge = 1
@@ -18,7 +20,9 @@ fenland-delta first integrator settling
 .param period = {1/6e6}
 .param delay  = 10n
 .param step_cycle = 24
+.param hold   = 400n
 .param t_step = {delay + step_cycle*period + 5n}
+.param t_end  = {delay + (step_cycle+1)*period + hold}
 .param vstep  = {0.05*edge}
 .param dlast  = {edge < 0 ? 1 : 0}
 
@@ -49,10 +53,15 @@ crefn refn 0 200p
 cvcm  vcm  0 200p
 
 * clock, 0.2 ns edges through 50 Ohm
-vclk clk_s 0 pulse(0 {vdd} {delay} 0.2n 0.2n {period/2-0.2n} {period})
-rclk clk_s clk 50
+* The pulse train stops after the high half of the step cycle, so CLK stays
+* low and PH2 is held until t_end. The source in series brings the last
+* rising edge.
+vclk  clk_p 0 pulse(0 {vdd} {delay} 0.2n 0.2n {period/2-0.2n} {period} {step_cycle+1})
+vlast clk_s clk_p pwl(0 0 {t_end} 0 {t_end+0.2n} {vdd})
+rclk  clk_s clk 50
 
-* decision: alternating from 1, changed in the middle of PH1, last one set by edge
+* decision: alternating from 1, changed in the middle of PH1, last one set by
+* edge and held to the end
 vd d_s 0 pwl(0 {vdd}
 + {delay+1*period+20n} {vdd} {delay+1*period+20.2n} 0
 + {delay+2*period+20n} 0 {delay+2*period+20.2n} {vdd}
@@ -95,12 +104,12 @@ xcmp  vdd 0 yp yn ckc dcmp bs comparator
 xdac  vdd 0 d ph2 rppb rnp rpnb rnn dacdrv
 cbs   bs 0 50f
 
-.tran 0.2n {delay+(step_cycle+1)*period+2n} uic
+.tran 0.2n {t_end+2n} uic
 
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(ph2e) v(d)
 run
-wrdata settling.txt v(x1p) v(x1n) v(ph2e)
+wrdata settling.txt v(x1p) v(x1n) v(ph2e) v(d)
 .endc
 .end

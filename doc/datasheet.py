@@ -614,9 +614,8 @@ def plot_dc(path, points, title):
 def plot_settling(path, edges, band, title):
     plt = pyplot()
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(PLOT_WIDTH, 6.0), sharex=True)
-    for edge, time, x1, start, stop, settle_ns in edges:
-        final = settling.interpolate(time, x1, stop)
-        window = [index for index, t in enumerate(time) if start - 5e-9 <= t <= stop + 5e-9]
+    for edge, time, x1, start, stop, final, settle_ns in edges:
+        window = [index for index, t in enumerate(time) if start - 5e-9 <= t <= stop]
         t_ns = [(time[index] - start) * 1e9 for index in window]
         line, = top.plot(t_ns, [x1[index] for index in window], label=f"edge = {edge}")
         error = [max(abs(x1[index] - final) * 1e3, 1e-4) for index in window]
@@ -627,7 +626,7 @@ def plot_settling(path, edges, band, title):
     top.set_title(title)
     top.legend()
     bottom.set_xlabel("Time from the start of the integrating phase (ns)")
-    bottom.set_ylabel("|x1 - final| (mV)")
+    bottom.set_ylabel("|x1 - settled| (mV)")
     bottom.set_ylim(1e-3, 1e3)
     for axes in (top, bottom):
         axes.grid(True, which="both", linewidth=0.3)
@@ -913,24 +912,27 @@ class Writer:
             if value.point.corner != corner:
                 continue
             path = value.run.bench_folder(row.bench, value.point) / "settling.txt"
-            time, columns = read_columns(path, ["x1p", "x1n", "ph2e"])
+            time, columns = read_columns(path, settling_post.COLUMNS)
             x1 = [p - n for p, n in zip(columns["x1p"], columns["x1n"])]
-            cycle = settling_post.DELAY + settling_post.STEP_CYCLE * settling_post.PERIOD
-            rises = [t for t in settling.edges(time, columns["ph2e"], vdd / 2) if t > cycle]
-            falls = [t for t in settling.edges(time, columns["ph2e"], vdd / 2, rising=False)
-                     if rises and t > rises[0]]
-            if not rises or not falls:
-                raise DatasheetError(f"{path}: no integrating phase in the step cycle")
-            edges.append((value.point.param("edge"), time, x1, rises[0], falls[0], value.value))
+            try:
+                start, stop = settling_post.held_phase(time, columns["ph2e"], vdd)
+                step = settling.held_step(time, x1, settling_post.BAND, start, stop,
+                                          settling_post.TAIL)
+            except settling.SettleError as error:
+                raise DatasheetError(f"{path}: {error}") from error
+            edges.append((value.point.param("edge"), time, x1, start, stop, step.final, value.value))
         png = self.png("datasheet_settling.png")
         plot_settling(png, edges, settling_post.BAND, f"First integrator step at {corner}")
         source, run = values[0].source, values[0].run
         return [f"The step of the first integrator on both edges at {corner}, the worst corner "
-                f"of the settling row, is shown in Figure {self.figures + 1}. The dotted lines "
-                "mark the settling time of each edge and the dashed line the 0.1% band.", ""] + figure(
+                f"of the settling row, is shown in Figure {self.figures + 1}. The integrating "
+                f"phase of the step cycle is held {settling_post.HOLD * 1e9:.0f} ns longer than a "
+                "normal one, and the settled value is the mean over its last "
+                f"{settling_post.TAIL * 1e9:.0f} ns. The dotted lines mark the settling time of "
+                "each edge and the dashed line the 0.1% band.", ""] + figure(
             png, self.out, self.caption(
-                f"Differential output x1 of the first integrator through the step cycle at "
-                f"{corner}, from settling.txt of the {sheet.caption_run([run])}, {source}."))
+                f"Differential output x1 of the first integrator through the held integrating "
+                f"phase at {corner}, from settling.txt of the {sheet.caption_run([run])}, {source}."))
 
     def modulator_points(self):
         """{run folder: [values]} of every whole-modulator point."""
