@@ -4,7 +4,7 @@ fenland-delta first integrator settling
 * ============================================================================
 * The loop is open at D: a bench source sets the decision. Every node starts
 * at zero and the sources ramp up in 0.5 us. 24 cycles with no input and D
-* alternating bring x1 near zero, then one cycle with
+* alternating leave x1 at a steady 0.14 to 0.15 V, then one cycle with
 * 0.1 V of differential input against the chosen reference makes a 0.3 V
 * step (k1 = 0.5). Integrator2, the adder and the comparator load x1 as in
 * the modulator. The integrating phase of that cycle is held 400 ns longer
