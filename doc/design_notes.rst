@@ -34,6 +34,18 @@ it peaks at 2.9 kOhm. Every switch whose node can sit near 0.54 V therefore
 uses L = 0.3 um and Wp = 3 Wn. L = 0.5 um is no better at slow_cold and
 worse elsewhere.
 
+1.4 Wide PMOS fingers lose their current
+----------------------------------------
+A trial of the changed ota1 core drew 1.3 mA of quiescent current, because
+its replica's 96 um signal device in three fingers of 32 um carried 1.6 uA
+where half that width carried 10.3 uA. The kit's sg13_lv_pmos model loses
+current once a finger is wider than about 14 um. At L = 1 um, VSG = 0.40 V
+and 240 um in all, the current density against 10 um fingers is 0.96 at
+16 um, 0.68 at 20 um and 0.33 at 24 um (mos_tt), with the same trend at
+mos_ss and mos_ff (op of a single device, 24 December 2026). Every PMOS
+finger in the cells is 12 um wide or less, and so are those of the gm/ID
+tables (10 um).
+
 2. Class-AB OTAs
 ================
 
@@ -291,6 +303,77 @@ scaled alike), raised that crossover by only 17 to 20% (loop1, schematic,
 slow_cold and tt), because the current it carries is fixed by the rest
 level. The source of the kick at the start of PH2 was not isolated. The
 row stays in signoff/pending.
+
+2.12 Changed core, first trials
+-------------------------------
+The changed core holds the mirror diode's rest share f with a replica loop
+in place of a shunt ratio. A quarter of one half of the input stage at
+rest (tail, signal and control devices with their gates at VCMI, control
+diode, shunt and mirror diode) sits beside the core. A measuring NMOS equal
+to the mirror diode compares the replica's mirror-diode current with one
+tail unit on node VTR (2 pF to VSS), and VTR drives an NMOS in each control
+diode node that steals part of the control current, so the shunts take
+less and f rises to about 7.5%. Both pairs take the tail in the ratio
+r = 2 (signal 384 um, control 192 um, L = 1 um), the control diode and
+shunt are 16 and 32 fingers of 0.2/2 um (k = 2), the tail is 40 units,
+and the output mirror ratio is 16. The trials below ran the loop1, slew
+and noise benches at tt on the schematic (signoff sim, 24 December 2026).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Noise (uVrms)
+     - Slew ratio
+     - Crossover PH1 / PH2 (MHz)
+     - Phase margin PH1 / PH2 (deg)
+     - Gain (dB)
+   * - first cut
+     - 19.75
+     - 7.41
+     - 10.1 / 8.1
+     - 63.5 / 67.5
+     - 63.1
+   * - 16 um fingers, 16.2 pF
+     - 10.17
+     - 3.10
+     - 33.6 / 29.0
+     - 26.3 / 32.4
+     - 59.4
+   * - inputs 192/2 um, 2 x 25 pF
+     - 11.34
+     - 2.86
+     - 21.0 / 17.6
+     - 42.9 / 50.1
+     - 56.5
+   * - 12 um fingers, 2 x 25 pF
+     - 10.17
+     - 3.22
+     - 24.8 / 21.1
+     - 41.2 / 46.4
+     - 59.4
+
+The noise row is met by the changed core at tt, with the control diodes
+(16% each), control devices (13% each) and shunts (9% each) the largest
+contributors, but the phase margin and the slew ratio are not. The
+crossover is two to three times that of the first cut, because the
+mirror now passes nearly all of the signal current where the first cut's
+triode shunts took most of it. The quiescent current is 243 to 281 uA
+against peaks of 0.94 to 1.04 mA: the output stages rest at 16 times a
+mirror current that channel-length modulation raises by about 40% (the
+intermediate's drain sits at 0.5 to 0.7 V against the diode's 0.29 V),
+and the replica and the CMFB's rest-level replicas add about 30 uA.
+
+Earlier versions failed in their operating point. A PMOS trim that added
+current to the control diodes (with k = 1.75) ran out of range with its
+gate at 0.30 V, and a stronger one let the loop bench's op settle with
+VCMI at -0.37 V and the input devices in triode. The CMFB's rest level from
+replicas at 1/8 of both output stages read 150 mV low, because the
+replica pull-ups sit at a source-drain voltage of 1.08 V against 0.66 V
+in the core; pull-down replicas at 1/10 and a rest diode of 0.36/1 um
+bring the output common mode to 16 to 19 mV above VCM at tt. None of
+these versions is in the cells, and the first cut stays in place until a
+core meets its rows.
 
 3. Clocks, comparator and DAC driver
 ====================================

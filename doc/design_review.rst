@@ -1009,3 +1009,214 @@ same input, completed:
      - 0.3906
      - 17,103
      - 223
+
+7. Class-AB core with a held rest current
+=========================================
+
+The review of the corners landing also found the faults of the class-AB
+core below (H1 to H3, H7 and H9), and a review of the changed plan for it
+found J1 to J5. The fixes of H7 and H9 are built. The changed core itself
+is not in the cells yet: its first trials (design notes, "Changed core,
+first trials") meet the noise row at tt but miss the phase margin and the
+slew ratio, so the rows that cover H1 to H3 and J1 to J5 are not run on it
+and the first cut's figures stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The shunt ratio k = 4.5 sits above the pair ratio r = 4, so the
+       shunts are in triode and the rest share f follows a triode drop
+       (0.6% at slow_cold, 1% at tt, about 8% at fast_hot). The quiescent
+       current of ota1 runs from 58 to 130 uA, the slew ratio falls to
+       3.9 at fast_hot, and over the 8 mismatch samples at tt the mirror
+       pole sits only 1.2 to 2.6 times above the crossover.
+     - serious
+     - Open. f is to be held by a replica loop (a quarter of one half of
+       the input stage at rest trims the control current of the core),
+       with every figure checked at both ends of f's range.
+     - Not yet run on a changed core. Rows for f and the shunt's
+       operating point from the loop benches are to come with it.
+   * - H2
+     - The CMFB loop of ota1 crosses over at 1.6 MHz at slow_cold, a time
+       constant of about 100 ns against the 83 ns half period, so the
+       common mode of x1, kicked about 100 mV at the start of each PH2,
+       is read up to 37 mV off at the sampling edge.
+     - serious
+     - Open. The CMFB crossover is to be at least 5 MHz at slow_cold, and
+       the source of the kick at the start of PH2 is not yet found.
+     - The startup row at every corner (today 3.1 us at tt and slow_hot,
+       no settling at slow_cold and fast_hot); a project row for the CMFB
+       crossover is to come with the changed core.
+   * - H3
+     - The VCMI replica in the bias block draws 57 uA at tt, as much as
+       the ota1 tail, for a voltage that needs only a current density.
+     - minor
+     - Open. Scaling it by four raises VCMI's source resistance about
+       4.5 times (3 pF then recovers from a switch kick in about 80 ns
+       instead of 18 ns), so it is to be done with the changed core, whose
+       input devices set the density it copies.
+     - The vcmi margin rows and the power row, once changed.
+   * - H7
+     - The startup bench exited with no figure when a common mode never
+       settled, so the row read "no value" instead of a failing figure.
+     - minor
+     - Built. A run whose common modes end outside the 30 mV band, or
+       whose BS stops toggling after they settle, gives the run's length
+       (25 us) as settle_us, with the reason on standard error.
+     - The startup row at every corner in the sign-off run of this
+       commit.
+   * - H9
+     - The settling bench read the step against x1 at the end of the
+       integrating phase, so an integrator still moving when the phase
+       closed read as settled just inside the window (77.3 ns at slow_hot,
+       where x1 was still moving by 0.56 mV/ns).
+     - serious
+     - Built. The step cycle's integrating phase is held 400 ns longer,
+       the settled value is the mean of its last 40 ns, and the figure is
+       the last entry into the 0.1% band of that value. The post script
+       fails if x1 is still outside the band in that tail, if D changes
+       in the held phase, or if the step is not 0.3 V with the edge's
+       sign.
+     - tests/test_settling.py (exponential steps of known time constant
+       on both edges, a still-moving step, garbled inputs). signoff sim
+       of the settling bench on 24 December 2026: 105.1 ns at slow_hot
+       and 78.8 ns at tt on the rising edge, 96.1 and 70.3 ns on the
+       falling edge (old reading 77.3 ns at slow_hot).
+   * - J1
+     - A shunt saturated by 100 mV at rest needs the mirror diode to rest
+       at 0.30 V or more, and on a step its VGS reaches 0.73 to 0.96 V at
+       slow_hot, against the 0.92 V that the input device's margin allows
+       (0.75 V with the tail kept saturated).
+     - serious
+     - Open. f is to be held by the loop rather than by saturating the
+       shunt. In the first trials the mirror diode rests at 0.29 V at tt.
+     - The vcmi margin rows and the slew rows on the changed core.
+   * - J2
+     - Two poles at 2.75 times the crossover cost 20 degrees each, and the
+       control node's pole-zero pair 9.4 more, leaving 46 to 52 degrees
+       in the sampling phase.
+     - serious
+     - Open. The first trials confirm it: 41 to 50 degrees in PH1 at a 21
+       to 25 MHz crossover.
+     - The pm rows in both phases and over mismatch.
+   * - J3
+     - The control diodes and shunts cannot have both the noise area and
+       the pole, and the first cut's input pairs alone give 4.4 to 6.6
+       uVrms against the 5 uVrms allowed to the OTA.
+     - serious
+     - Open. In the first trials at tt the control diodes of 3.2/2 um
+       still give 16 to 20% of the OTA noise each, and the OTA gives 6.1
+       to 7.9 uVrms.
+     - The noise row at every corner with its five largest contributors.
+   * - J4
+     - f = 1 - k/r moves by 6.7 points over the corners from the drain
+       voltage difference between shunt and control diode, plus 3.1
+       points of 3-sigma mismatch.
+     - serious
+     - Open. The replica loop is meant to hold f over the corners; K1
+       and K2 show that it does not yet.
+     - The f row at every corner and over mismatch, to come.
+   * - J5
+     - The slew formula reads 1.3 to 1.5 times high against the first
+       cut's measured points.
+     - minor
+     - Open. The sizing script is to calibrate it there. The first cut's
+       schematic figures at the four corners are 7.41 (tt), 8.12
+       (slow_cold), 4.68 (slow_hot) and 4.03 (fast_hot), from 72.9, 58.0,
+       80.5 and 129.8 uA of quiescent current (signoff sim, 24 December
+       2026).
+     - The slew rows at every corner.
+
+The changed core of the first trials was then reviewed on its own, from
+the specification and its plan only, with a model of its core and replica
+and 40 mismatch seeds a corner on the kit's mismatch libraries. The
+findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The trim can only raise f, and at fast_hot f is already 14.2% with
+       no trim against a 7.5% target, so VTR rails low and the core draws
+       393 uA; at slow_hot with VCMI at 0.25 V f is 9.7%. The replica
+       loop's gain is 9.5 dB at tt and below 0 dB at both hot corners.
+     - serious
+     - Shunt ratio above the pair ratio (k = 2.5, 40 fingers) so the trim
+       always removes current, with four trim fingers of 1/1 um. In the
+       review's model f then stays within 7.6 to 8.5% at every corner and
+       crossing for VCMI from 0.2 to 0.5 V.
+     - A rest bench at the corners and crossings with rows on f and on
+       the trim current, to come with the changed core.
+   * - K2
+     - f moves about 13 times the mismatch of the branch currents, so at
+       tt f has a sigma of 1.6 points (4.6 to 11.4% over 40 seeds) and at
+       slow_cold 2.8 points, with the trim off in some seeds. At f = 4.6%
+       the mirror pole falls to 0.65 times nominal.
+     - serious
+     - Four times the area in the control diodes, shunts and replica,
+       control diode and the shunt it drives in one common-centroid array,
+       aiming at a sigma of 0.6 points, then the control node's pole
+       checked again.
+     - A mismatch run of the rest bench at tt and slow_cold, to come.
+   * - K3
+     - No phase-margin lever alone keeps the settling: 0.1% in 70 ns
+       needs at least 17 MHz at the hot corners, so about 27 MHz at
+       slow_cold, where the mirror pole must be 43 MHz or more.
+     - serious
+     - The crossover is set from the settling at the hot corners, and
+       the load on the mirror diode (pull-down gates, the signal device's
+       drain) is cut until its pole is about 1.8 times that of the trials.
+     - The loop bench at slow_cold and at the lowest-f sample; the
+       settling bench at slow_hot.
+   * - K4
+     - At 125 C the model's OTA noise (7.49 uVrms at slow_hot, 8.06 at
+       fast_hot) with kT/C at 398 K gives 12.0 to 12.4 uVrms against 12.
+     - serious
+     - At least 10% less OTA noise, from the larger control diodes and
+       shunts of K2.
+     - The noise row at every corner.
+   * - K5
+     - The CMFB can only sink current. The sink needed at VCM runs from
+       0.06 uA at slow_cold to 25.8 uA at fast_hot, so its crossover falls
+       to about 0.3 MHz at slow_cold, and half of the 40 seeds there
+       would need it to source current.
+     - serious
+     - Common-mode control in the pull-up path, with a device beside the
+       intermediate that can raise and lower the pull-up current and
+       carries at least 25% of the pull-down current at slow_cold.
+     - The cm_error and cm_pm rows at slow_cold with mismatch, and the
+       common-mode excursion in the slew bench.
+   * - K6
+     - The slew ratio of the trials reads 3.10 while 1013/247 = 4.10.
+     - minor
+     - None. The slew bench prints the rise of the supply current over
+       its quiescent value, (peak - quiescent) / quiescent, as its own
+       definition of the row, and the trials are read the same way.
+     - The slew rows.
+   * - K7
+     - The replica's trim, a quarter of 0.5 um, is 0.125 um wide, under
+       the kit's 0.15 um minimum, and does not copy the core's trim
+       (f 6.9% in the core against 7.8% in the replica at tt).
+     - minor
+     - Four trim fingers in the core and one in the replica (with K1).
+     - DRC of the drawn replica, and the rest bench comparing core and
+       replica f.
+
+The review found sound the replica loop's single operating point at every
+corner (the net current into VTR changes sign once, and from VTR = 0 the
+2 pF charges in about 0.25 us), its stability (100 degrees of margin where
+it acts), the headroom of tail and input devices for VCMI from 0.25 to
+0.50 V at rest and on a step, and the power (250 uA at 1.2 V, 0.30 mW).
