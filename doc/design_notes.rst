@@ -375,6 +375,90 @@ bring the output common mode to 16 to 19 mV above VCM at tt. None of
 these versions is in the cells, and the first cut stays in place until a
 core meets its rows.
 
+A phase budget of the trial with 12 um fingers, read with a probe on every
+drain and a gate-held copy of each transconductor so that the factors
+multiply exactly to the loop gain, puts the loss at the mirror-diode node.
+At the 24.75 MHz crossover (tt, PH1) that node costs 40.5 degrees, against
+22.3 at the first cut's 10.1 MHz, because its pole moved only from 24.6 to
+29 MHz while the crossover rose 2.45 times. It carries 69 uS against
+379 fF: 212 fF from the signal device's drain (64 fF of junction, 147 fF of
+gate-drain overlap) and 120 fF of pull-down gate, whose overlaps the
+model's cgg leaves out. The other costs are the shunt path through the
+control node (9.4 degrees), the pull-up path (6.4) and the signal device's
+transcapacitance (6.1), less a lead of 12.6 degrees from the current that
+the input overlap carries into the lagging mirror node. At the first cut's
+crossover the trial core would keep 69.6 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Second and third trials (tt, schematic)
+     - Noise (uVrms)
+     - Slew ratio
+     - Crossover PH1 (MHz)
+     - Phase margin PH1 / PH2 (deg)
+     - Gain (dB)
+   * - k = 2.5, trim 4 x 1/1 um, PMOS CMFB source
+     - no valid op
+     - 2.56 to 2.90
+     - 19.9 (PH2)
+     - 49.9 (PH2)
+     - 59.2
+   * - mirror ratio 8, inputs 384/0.5 um, control diode and shunt
+       at L = 0.5 um, f 7%
+     - 16.87
+     - 2.89
+     - 24.6
+     - 60.1 / 63.9
+     - 59.4
+   * - the same with inputs 192/0.5 um
+     - 19.03
+     - 3.06
+     - 24.7
+     - 65.3 / 70.8
+     - 58.4
+   * - 12 um fingers with PMOS cascodes on both pairs
+     - 10.43
+     - 3.10
+     - 30.6
+     - 29.5 / 39.3
+     - 59.5
+
+The second trial took the review's fixes K1 and K5 (design review,
+section 7): a shunt ratio of 2.5 so that the trim always removes current,
+and the common mode set by PMOS sources on the outputs that always carry
+current. Its PH1 operating point settled with VCMI below ground in the
+loop bench, as described below. The third trial cut the mirror node's
+load as the phase budget suggests and met the phase margin, but its short
+control diodes and shunts gave 42 to 57% of the noise power, and neither
+it nor the others reached a slew ratio of 4. At f = 7% the ratio moved
+little with the mirror ratio (2.9 at 8, 3.1 to 3.2 at 16), because the
+output stages' rest current, raised about 40% by channel-length
+modulation, grows with the ratio as the peak does, while the mirror
+node's pole asked for a ratio of 8 or less at the crossover that the
+settling row needs.
+Cascodes on the input pairs took the signal device's drain off the mirror
+node but also the lead from its overlap, so the crossover rose to 30.6 MHz
+and the margin fell. The changed core therefore needs a step beyond these
+sizes, which is left for the next revision of the plan. The first cut
+shows one such step: its triode shunts load the mirror node with a
+conductance g_D several times the diode's gm_A, which raises the node's
+pole by (gm_A + g_D) / gm_A and lowers the mirror's rest gain by the same
+factor, so the pole rises against the crossover as the square of that
+factor. That loading costs DC gain once the mirror rests at several
+percent of its branch, because the output stages' rest current then sets a
+low output resistance, so a low held f with a deliberate triode shunt and
+a CMFB transconductor biased apart from the output stages is one
+candidate for the next plan.
+
+The loop benches' op found a false solution for several trial sizes:
+VCMI at -0.3 to -0.8 V, the gates driven below ground by the controlled
+sources that follow the outputs, and the switches' junctions forward
+biased. The first cut lands on the right solution. Node sets near the
+intended state did not always avoid it, and holding VCMI through a
+DC-only source did. The benches are left as they are until the changed
+core goes in.
+
 3. Clocks, comparator and DAC driver
 ====================================
 
