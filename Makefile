@@ -7,7 +7,7 @@ CORNER  ?= tt
 VIN     ?= 0.25
 PYTHON  ?= python3
 
-.PHONY: setup restart tables sim modulator test signoff check crossings layout extract
+.PHONY: setup restart tables sim modulator test signoff check crossings layout extract sizing
 
 CC      ?= gcc
 RESTART  = build/restart/psp103_restart.osdi build/restart/r3_cmc_restart.osdi
@@ -36,6 +36,10 @@ build/restart/r3_cmc_restart.osdi: restart/restart.c restart/osdi.h
 tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
+	$(PYTHON) sizing/ota.py --tables
+
+sizing:
+	$(PYTHON) sizing/ota.py
 
 # ----------------------------------------------------------------------------
 # One bench at one corner

@@ -152,7 +152,8 @@ build/merged/ota1.spice, the netlist that every bench simulates for ota1.
 | `make schematic-runs` | the benches that hold ota1 on its schematic, for the datasheet |
 | `make datasheet` | doc/datasheet.rst and its plots from the last sign-off run |
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml |
-| `make tables` | the gm/ID and delay tables in sizing/ |
+| `make tables` | the gm/ID, delay and OTA device tables in sizing/ |
+| `make sizing` | the class-AB OTA equations per corner for the first cut and the changed core (sizing/ota.py) |
 
 The logic that acts during a conversion (the clock generator, the SR latch
 of the comparator and the reference driver) is drawn in transistors and
