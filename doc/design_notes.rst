@@ -451,6 +451,49 @@ low output resistance, so a low held f with a deliberate triode shunt and
 a CMFB transconductor biased apart from the output stages is one
 candidate for the next plan.
 
+A fourth trial followed that candidate: shunt ratio 2.5 (40 fingers of
+0.2/2 um), signal and control devices 384 and 192 um at L = 1 um, mirror
+ratio 16, the PMOS common-mode sources of the second trial, a reference
+of 1.2/1 um so that the replica holds f near 1.8%, and 2 x 25 pF. With
+VCMI held at its bias value through a DC-only source in the loop and noise
+benches (the false solution below), it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise (uVrms)
+     - Slew ratio
+     - Crossover PH1 / PH2 (MHz)
+     - Phase margin PH1 / PH2 (deg)
+     - Gain (dB)
+     - CMFB crossover PH1 / PH2 (MHz)
+   * - tt
+     - 10.17
+     - 4.57
+     - 13.8 / 12.1
+     - 54.0 / 55.5
+     - 67.2
+     - 3.3 / 2.1
+   * - slow_cold
+     - 8.72
+     - 4.40
+     - 14.2 / 12.4
+     - 55.2 / 56.7
+     - 68.9
+     - 5.1 / 3.4
+
+Its settling bench at tt read 90.2 and 91.8 ns: the output slews at about
+10 mV/ns for 20 ns and overshoots by 2 mV near 70 ns. At fast_hot the
+quiescent current rose to 267 uA (slew ratio 2.23), and at slow_hot the
+loop bench settled with the outputs at 0.32 V and the input devices in
+triode, with 28% of the signal branch in the mirror diode against 1.8% in
+the replica. Shunt ratios of 3 and 3.5 gave slew ratios of 3.05 and 3.53
+at fast_hot and did not clear the slow_hot state. A low held f with a
+triode shunt meets noise, gain and slew at the cold and typical corners,
+so it is the candidate to carry on with, once the replica holds f at the
+hot corners and the phase margin is raised for the settling row.
+
 The loop benches' op found a false solution for several trial sizes:
 VCMI at -0.3 to -0.8 V, the gates driven below ground by the controlled
 sources that follow the outputs, and the switches' junctions forward
