@@ -489,7 +489,12 @@ quiescent current rose to 267 uA (slew ratio 2.23), and at slow_hot the
 loop bench settled with the outputs at 0.32 V and the input devices in
 triode, with 28% of the signal branch in the mirror diode against 1.8% in
 the replica. Shunt ratios of 3 and 3.5 gave slew ratios of 3.05 and 3.53
-at fast_hot and did not clear the slow_hot state. A low held f with a
+at fast_hot and did not clear the slow_hot state. The slew bench's own
+operating point at slow_hot shows the same state: outputs at 0.21 V, the
+input devices in triode, the PMOS common-mode sources fully on at 48 uA
+against 245 uA of pull-down, so a common-mode control that can only add
+current has a second operating point there, as K5 of the design review
+warns for the sinking version. A low held f with a
 triode shunt meets noise, gain and slew at the cold and typical corners,
 so it is the candidate to carry on with, once the replica holds f at the
 hot corners and the phase margin is raised for the settling row.
