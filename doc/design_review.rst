@@ -1070,8 +1070,9 @@ and the first cut's figures stand in signoff/pending.
      - Built. A run whose common modes end outside the 30 mV band, or
        whose BS stops toggling after they settle, gives the run's length
        (25 us) as settle_us, with the reason on standard error.
-     - The startup row at every corner in the sign-off run of this
-       commit.
+     - The startup row in the sign-off run of commit bdf3386: 25 us, the
+       run's length, at slow_cold and fast_hot, and 3.095 us at tt and
+       slow_hot.
    * - H9
      - The settling bench read the step against x1 at the end of the
        integrating phase, so an integrator still moving when the phase
@@ -1088,7 +1089,9 @@ and the first cut's figures stand in signoff/pending.
        on both edges, a still-moving step, garbled inputs). signoff sim
        of the settling bench on 24 December 2026: 105.1 ns at slow_hot
        and 78.8 ns at tt on the rising edge, 96.1 and 70.3 ns on the
-       falling edge (old reading 77.3 ns at slow_hot).
+       falling edge (old reading 77.3 ns at slow_hot). In the sign-off
+       run of commit bdf3386 the row reads 70.3 to 117.5 ns, worst at
+       slow_cold.
    * - J1
      - A shunt saturated by 100 mV at rest needs the mirror diode to rest
        at 0.30 V or more, and on a step its VGS reaches 0.73 to 0.96 V at
@@ -1214,6 +1217,12 @@ findings:
      - Four trim fingers in the core and one in the replica (with K1).
      - DRC of the drawn replica, and the rest bench comparing core and
        replica f.
+
+Four trials of the changed core with these fixes in turn are in the
+design notes ("Changed core, first trials"). The fourth, a rest share held
+near 1.8% with a triode shunt, met noise, gain and slew ratio at tt and
+slow_cold but not the settling row, and lost the rest current at the hot
+corners, so K1, K3 and K5 stay open.
 
 The review found sound the replica loop's single operating point at every
 corner (the net current into VTR changes sign once, and from VTR = 0 the

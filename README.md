@@ -54,30 +54,30 @@ is captured on the rising edge.
 ## 3. Results
 
 Every figure below comes from the sign-off run of `.ci/run` on commit
-c5d4cdc in a clean clone with an empty HOME, on 24 December 2026. It ended
-with exit 0 after 1,496 s: SIGNOFF OPEN for the modulator, every failure of
-which stands in signoff/pending, and SIGNOFF PASS for ota1. ota1 is
-simulated from its extracted layout (Magic's extraction with the fingers of
-each device merged) in every bench, and the other blocks are schematics with
-estimated wire loads. The model rows come from the Python model with its
-parameters from block benches at the same corner, and its noise is a
-.noise estimate. The worst corner is given with the limit. The datasheet
-(doc/datasheet.rst, made by `make datasheet` from this run) gives every row
-with its minimum, typical and maximum over the corners, the schematic
-figures beside the extracted ones, the mismatch samples and the plots.
+bdf3386 in a clean clone with an empty HOME, on 24 December 2026. It ended
+with exit 0: SIGNOFF OPEN for the modulator, every failure of which stands
+in signoff/pending, and SIGNOFF PASS for ota1. ota1 is simulated from its
+extracted layout (Magic's extraction with the fingers of each device
+merged) in every bench, and the other blocks are schematics with estimated
+wire loads. The model rows come from the Python model with its parameters
+from block benches at the same corner, and its noise is a .noise estimate.
+The worst corner is given with the limit. The datasheet (doc/datasheet.rst,
+made by `make datasheet` from this run) gives every row with its minimum,
+typical and maximum over the corners, the schematic figures beside the
+extracted ones, the mismatch samples and the plots.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | function_typical, DC transfer at five inputs (% FS) | 1 | 0.3906 | tt, -0.5 and +0.5 FS | met |
 | dc_tracking (% FS) | 1 | 0.3906 | tt, slow_cold, fast_hot | met |
 | power (mW) | 0.7 | 0.28996 | tt, -0.5 FS | met |
-| startup (us) | 20 | 3.095 at tt and slow_hot; no figure at slow_cold and fast_hot | slow_cold, fast_hot | open |
-| sndr, model (dB) | 80 | 75.325 (79.146 at tt) | slow_hot | open |
+| startup (us) | 20 | 25 (the run's length: a common mode never settles); 3.095 at tt and slow_hot | slow_cold, fast_hot | open |
+| sndr, model (dB) | 80 | 75.315 (79.146 at tt, 80.112 at slow_cold) | slow_hot | open |
 | sndr_stretch, model (dB) | 86 | 79.146 | tt | stretch, printed |
 | model_agreement (% FS) | 0.5 | 0.3906 | tt, slow_cold, fast_hot | met |
 | loop_sndr, project row, model (dB) | 86 | 87.874 | slow_cold | met |
 | noise, .noise estimate (uVrms) | 12 | 23.655 | slow_hot | open |
-| settling (ns) | 70 | 77.256 | slow_hot, edge = 1 | open |
+| settling, against the settled value (ns) | 70 | 117.541 (78.808 at tt) | slow_cold, edge = 1 | open |
 | slew_ratio_ota1 | 4 | 3.975 | fast_hot | open |
 | slew_ratio_ota2 | 4 | 4.207 | fast_hot | met |
 | slew_ratio_mismatch, 8 samples | 4 | 5.063 | tt, sample 7 | met |
@@ -96,7 +96,8 @@ figures beside the extracted ones, the mismatch samples and the plots.
 | bs_capture_margin, project row (ns) | 40 | 80.931 | slow_cold | met |
 | pm_ota1_ph2, ota1 alone, extracted (deg) | 55 | 61.905 | tt | met |
 
-The sndr row misses at every corner (75.3 to 79.9 dB). The model's noise
+The sndr row misses at three corners (75.3 to 79.1 dB, and 80.1 dB at
+slow_cold). The model's noise
 shares show the cause: ota1's .noise estimate of 15.7 to 21.9 uVrms in
 band against the 5 uVrms that the noise budget allows it (row noise), and
 at slow_hot also ota1's slewing in its window (78.4 dB without noise, row
