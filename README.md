@@ -103,8 +103,8 @@ band against the 5 uVrms that the noise budget allows it (row noise), and
 at slow_hot also ota1's slewing in its window (78.4 dB without noise, row
 settling). The loop filter alone, with the drawn capacitor ratios and ideal
 OTAs, gives 87.9 to 88.2 dB (row loop_sndr). The model's SNDR at fast_hot
-over noise seeds 1 to 10 spans 76.98 to 78.28 dB (`make seeds`, run on
-the same code on 24 December 2026, all ten below 80 dB).
+over noise seeds 1 to 10 spans 77.02 to 78.28 dB (`make seeds`, run on
+commit bdf3386 on 24 December 2026, all ten below 80 dB).
 
 In the same run the planted faults ota1_compensation_halved (pm_ota1 37.32
 degrees at tt) and model_resonator_oversized (a resonator capacitor of nine
