@@ -507,6 +507,40 @@ intended state did not always avoid it, and holding VCMI through a
 DC-only source did. The benches are left as they are until the changed
 core goes in.
 
+2.13 Common-mode kick at the start of PH2
+----------------------------------------
+The common mode of x1 moves in two ways at the start of each PH2. Both were
+read on the settling bench's deck at slow_cold (first cut, ota1 extracted
+and merged, plain ngspice run of the deck that signoff wrote for commit
+bdf3386), over the four cycles before the step cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - x1 differential step (mV)
+     - x1 common mode, lowest and highest within 70 ns (mV from its value before PH2)
+   * - references 0.79 and 0.29 V
+     - 245 to 294
+     - -145 and +47
+   * - references 0.55 and 0.53 V
+     - 8
+     - -1 and +47
+   * - the same with the CMFB refresh caps at 1/45 of their area
+     - 8
+     - -0 and +47
+
+The dip grows with the differential step, so it comes from the output
+stages while they slew: the pull-down of the falling output and the pull-up
+of the rising one do not carry the same current. The rise does not depend
+on the step or on the CMFB's refresh caps. With the small step, x1's common
+mode rises by 43 mV within 1 ns of PH2E rising and the virtual ground's by
+46 mV, and the CMFB node follows through its sense caps, so charge is put
+onto the floating pair of the virtual ground and Cf1 at that edge (the
+switches that close onto the virtual ground and those that open on x1 as
+PH1 ends) and is then removed by the CMFB at its crossover. The switch that
+injects it has not been singled out.
+
 3. Clocks, comparator and DAC driver
 ====================================
 

@@ -1049,8 +1049,11 @@ and the first cut's figures stand in signoff/pending.
        common mode of x1, kicked about 100 mV at the start of each PH2,
        is read up to 37 mV off at the sampling edge.
      - serious
-     - Open. The CMFB crossover is to be at least 5 MHz at slow_cold, and
-       the source of the kick at the start of PH2 is not yet found.
+     - Open. The CMFB crossover is to be at least 5 MHz at slow_cold. The
+       kick has two parts (design notes, "Common-mode kick at the start
+       of PH2"): a dip of up to 145 mV at slow_cold from the output
+       stages' unequal currents while they slew, and a rise of 47 mV from
+       charge put onto the virtual ground and Cf1 at the PH2 edge.
      - The startup row at every corner (today 3.1 us at tt and slow_hot,
        no settling at slow_cold and fast_hot); a project row for the CMFB
        crossover is to come with the changed core.
