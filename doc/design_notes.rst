@@ -494,7 +494,12 @@ operating point at slow_hot shows the same state: outputs at 0.21 V, the
 input devices in triode, the PMOS common-mode sources fully on at 48 uA
 against 245 uA of pull-down, so a common-mode control that can only add
 current has a second operating point there, as K5 of the design review
-warns for the sinking version. A low held f with a
+warns for the sinking version. The settling bench, which powers the front
+end up from zero, found the working state instead with a shunt ratio of
+3.5: it read 126.5 and 137.6 ns at slow_hot, and 320.4 and 324.8 ns at
+fast_hot, where x1 still drifted by 0.5 uV/ns at the end of the held phase
+(signoff sim on the schematic, 24 December 2026), so the trial is slow at
+both hot corners even where it starts correctly. A low held f with a
 triode shunt meets noise, gain and slew at the cold and typical corners,
 so it is the candidate to carry on with, once the replica holds f at the
 hot corners and the phase margin is raised for the settling row.
