@@ -513,7 +513,7 @@ DC-only source did. The benches are left as they are until the changed
 core goes in.
 
 2.13 Common-mode kick at the start of PH2
-----------------------------------------
+-----------------------------------------
 The common mode of x1 moves in two ways at the start of each PH2. Both were
 read on the settling bench's deck at slow_cold (first cut, ota1 extracted
 and merged, plain ngspice run of the deck that signoff wrote for commit
@@ -543,8 +543,151 @@ mode rises by 43 mV within 1 ns of PH2E rising and the virtual ground's by
 46 mV, and the CMFB node follows through its sense caps, so charge is put
 onto the floating pair of the virtual ground and Cf1 at that edge (the
 switches that close onto the virtual ground and those that open on x1 as
-PH1 ends) and is then removed by the CMFB at its crossover. The switch that
-injects it has not been singled out.
+PH1 ends) and is then removed by the CMFB at its crossover.
+
+The rise comes from the virtual-ground switches (16/0.13 um NMOS on PH2E).
+The schematic deck of the settling bench at slow_cold (signoff sim on
+commit 626e7b6, references at 0.55 and 0.53 V, plain ngspice runs) shows
+two steps. When the input switches open at the end of PH1, their PMOS
+halves, three times wider than the NMOS, lift the floating plates of Cs1 by
+about 75 mV (CL from 540 to 615 mV, CR from 310 to 384 mV). About 4 ns
+later PH2E rises, and the gate charge of the virtual-ground switches goes
+onto the common mode of the virtual ground, Cf1 and x1, which nothing holds
+until the reference switches drive CL. The x1 common mode over that edge
+read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Virtual-ground switches
+     - Before PH2E (mV)
+     - 0.3 ns after (mV)
+     - 10 ns after (mV)
+   * - as built
+     - +3.3
+     - +75.7
+     - -1.1
+   * - ideal switches of 150 Ohm
+     - +4.9
+     - +22.1
+     - -7.9
+   * - as built, with a PMOS of the same size on PH2EB beside each
+     - +4.0
+     - +33.2
+     - -4.4
+
+So about three quarters of the rise is the switches' own gate charge, and
+the rest is the lifted Cs1 plates joining the virtual ground. It is gone
+within 10 ns, once the references hold CL, so the common mode read at the
+end of PH2 follows the dip and the CMFB, not this edge. No change is made
+to integrator1 for it.
+
+2.14 Rest share held on the first cut
+-------------------------------------
+The replica loop of 2.12 was tried on the first cut's core, whose figures
+other than noise and settling lie close to their limits. A quarter of one
+half of the input stage (3 tail units, signal and control devices with
+their gates at VCMI, control diode, shunt and mirror diode) drives a
+measuring NMOS against a PMOS reference from VBP on node VTR (1 pF), and
+VTR gates a trim NMOS in each control-diode node. The loop1, slew and noise
+benches ran on the schematic (signoff sim, 24 December 2026):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Slew ratio, tt / slow_cold / slow_hot / fast_hot
+     - Lowest phase margin in PH1 (deg)
+     - Noise (uVrms)
+   * - A: trims of 2 x 1/1 um, reference 1.92/1 um
+     - 5.72 / 5.94 / 4.11 / 3.64
+     - 56.2 (tt)
+     - 16.9 to 23.6
+   * - B: A with a shunt ratio of 48/8, reference 0.96/1 um
+     - 5.23 at fast_hot, with a gain of 43.5 dB and a 2.3 MHz crossover
+     - 49.8 (slow_cold)
+     - not run
+   * - C: A with control diodes and shunts in 1/1 um units, reference
+       0.96/1 um
+     - 3.48 at fast_hot
+     - 55.1 (slow_cold)
+     - 12.3 (slow_cold) to 16.9 (fast_hot)
+   * - D: fixed PMOS sources adding 20% to each control diode, so that
+       the trim acts both ways, and trims of 4 x 0.15/4 um
+     - 5.24 / 5.91 / 4.45 / 4.36
+     - 54.3 (tt), with 46.5 dB of gain and a 4.6 MHz crossover at fast_hot
+     - 17.3 to 24.4
+
+None is kept. A raised the quiescent current at every corner, partly by
+the replica's own tail. In C the trim, which can only raise f, sat at its
+stop at fast_hot (VTR at 19 mV, 3.0% of the branch in the mirror diode). In D
+the loop stayed in range at every corner (VTR from 0.20 to 0.52 V), yet the
+core's mirror diode carried 2.4 times the replica's scaled current at tt,
+2.7 at slow_cold and 1.4 at fast_hot, while the two shunt currents differed
+by only 1.4%. With f = 1 - I_D/I_S at 1 to 3%, one percent of shunt current
+moves f by half its value, so no replica holds such a share, whatever it
+measures. The operating points also show that the output stages do not copy
+the mirror diode at their drawn ratios: at fast_hot (trial C) the pull-down
+carried 17.7 times the diode current against 10 drawn and the pull-up 29.8
+times against 12, because the diode sits at 0.10 V and the outputs near
+0.54 V. A held share must therefore be the plan's 6 to 10%, and the slew
+ratio at that share needs the plan's larger mirror ratio (design review K1
+and J4).
+
+2.15 Pull-up ratio and the CMFB share
+-------------------------------------
+The slew ratio of ota1 reads 3.975 at fast_hot (extracted). The pull-up
+supplies the rising output on a step, so the supply's peak follows the
+pull-up ratio, while the pull-down current of the falling output does not
+come from the supply. A pull-up of 14 units of the mirror diode in place of
+12 raises the peak by 13% and the rest current only by the larger excess
+over the 10-unit pull-down, which the CMFB devices carry, so their
+transconductance rises as well. The compensation was raised with it to keep
+the first cut's phase margin. The schematic sweep (signoff sim, 24 December
+2026) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up (units), compensation (pF)
+     - Slew ratio at fast_hot
+     - Phase margin in PH1 at tt (deg)
+     - CMFB crossover PH1 / PH2 at slow_cold (MHz)
+   * - 12, 16.2 (first cut)
+     - 4.03
+     - 63.5
+     - 3.5 / 2.0
+   * - 13, 16.2
+     - 4.15
+     - 62.0
+     - 4.5 / 2.6
+   * - 14, 16.2
+     - 4.27
+     - 60.2
+     - 5.4 / 3.1
+   * - 14, 18.8
+     - 4.29
+     - 63.6
+     - 5.4 / 3.1
+
+Drawn and extracted with 18.8 pF, the trial met the slew ratio at every
+corner (4.23 at fast_hot) with 57.4 degrees in PH1 at tt, and the CMFB
+crossed over at 3.9 and 2.4 MHz at slow_cold. Its sign-off run (not kept,
+24 December 2026) lost elsewhere, so it is not in the cells:
+
+- settling rose to 129.8 ns at slow_cold, 114.6 at slow_hot, 86.4 at tt
+  and 87.7 at fast_hot, against 117.5, 105.1, 78.8 and 81.2, because the
+  larger compensation slews longer;
+- the startup bench at slow_hot no longer settled: the common mode of x1
+  read +42.0 mV at the sampling edge against -8.7 mV before, as the stronger
+  pull-up now lifts the common mode while the outputs slew where the first
+  cut dips it;
+- the modulator point at slow_hot and +0.5 FS was still running after
+  66 CPU-minutes, against 12 for the first cut, and was stopped.
+
+A pull-up of 13 units with 17.5 pF took 4.4 to 5.6 ns more settling at tt
+and slow_hot on the schematic. The slew ratio stays in signoff/pending with the first cut's
+figure.
 
 3. Clocks, comparator and DAC driver
 ====================================

@@ -1040,7 +1040,12 @@ and the first cut's figures stand in signoff/pending.
      - serious
      - Open. f is to be held by a replica loop (a quarter of one half of
        the input stage at rest trims the control current of the core),
-       with every figure checked at both ends of f's range.
+       with every figure checked at both ends of f's range. Four trials
+       on the first cut (design notes, "Rest share held on the first
+       cut") show that a share of 1 to 3% cannot be held by a replica,
+       so the held share is to be the plan's 6 to 10%. A larger pull-up
+       met the slew ratio but lost settling and the startup row at
+       slow_hot (design notes, "Pull-up ratio and the CMFB share").
      - Not yet run on a changed core. Rows for f and the shunt's
        operating point from the loop benches are to come with it.
    * - H2
@@ -1053,7 +1058,10 @@ and the first cut's figures stand in signoff/pending.
        kick has two parts (design notes, "Common-mode kick at the start
        of PH2"): a dip of up to 145 mV at slow_cold from the output
        stages' unequal currents while they slew, and a rise of 47 mV from
-       charge put onto the virtual ground and Cf1 at the PH2 edge.
+       charge put onto the virtual ground and Cf1 at the PH2 edge. The
+       rise is the gate charge of the virtual-ground switches on PH2E
+       and the lift of the floating Cs1 plates when the input switches
+       open, and it is gone within 10 ns.
      - The startup row at every corner (today 3.1 us at tt and slow_hot,
        no settling at slow_cold and fast_hot); a project row for the CMFB
        crossover is to come with the changed core.
