@@ -670,10 +670,12 @@ the first cut's phase margin. The schematic sweep (signoff sim, 24 December
      - 63.6
      - 5.4 / 3.1
 
-Drawn and extracted with 18.8 pF, the trial met the slew ratio at every
-corner (4.23 at fast_hot) with 57.4 degrees in PH1 at tt, and the CMFB
-crossed over at 3.9 and 2.4 MHz at slow_cold. Its sign-off run (not kept,
-24 December 2026) lost elsewhere, so it is not in the cells:
+Drawn and extracted with 18.8 pF (DRC and LVS clean), the trial met the
+slew ratio at every corner (4.23 at fast_hot) with 57.4 degrees in PH1 at
+tt, and the CMFB crossed over at 3.9 and 2.4 MHz at slow_cold (signoff sim
+of loop1, slew and noise on the extracted trial, 24 December 2026). A
+`make signoff` of the trial, stopped in the modulator bench and not kept,
+showed it losing elsewhere, so it is not in the cells:
 
 - settling rose to 129.8 ns at slow_cold, 114.6 at slow_hot, 86.4 at tt
   and 87.7 at fast_hot, against 117.5, 105.1, 78.8 and 81.2, because the

@@ -182,10 +182,12 @@ inside 45 minutes and above the 30-minute aim.
 The CPU time has risen from 162.9 minutes in the run of commit c5d4cdc,
 through 172.4 (33f24ea), 178.3 (bdf3386, with other work on the machine)
 and 191.0 (759662f), and read 183.9 here, 16 minutes under the 200 that the
-two-core limit allows, with the same decks as 759662f, so two runs of the same
-decks differ by about 7 CPU-minutes. The held integrating phase of the settling bench adds an estimated
-2 minutes (400 ns on 4.2 us of simulated time in each of its eight runs). The whole-circuit decks have not changed since c5d4cdc, and the
-cause of the rest of the rise was not found, so the next change that adds
+two-core limit allows, with the same decks as 759662f, so two runs of the
+same decks differ by about 7 CPU-minutes. The held integrating phase of the
+settling bench adds an estimated 2 minutes (400 ns on 4.2 us of simulated
+time in each of its eight runs). The whole-circuit decks have not changed
+since c5d4cdc, and the cause of the rest of the rise was not found, so the
+next change that adds
 simulation must buy its time back first. The run of commit 8b637bb, with a
 looser truncation-error check in the whole-circuit decks, took 16.2 minutes
 and 112.4 CPU-minutes, but stirred the output common modes (design notes,
