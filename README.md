@@ -164,26 +164,26 @@ and no OpenROAD flow.
 
 ## 5. Run time
 
-The whole .ci/run of commit fcc821e in a clean clone with an empty HOME, with
-the lock folder beside it as in CI, took 1,660 s (27.7 minutes) of wall time
-on eight cores on 24 December 2026, with 183.3 minutes of user and 0.6
-minutes of system CPU time (183.9 CPU-minutes), measured with `time`, and
+The whole .ci/run of commit 71fa16f in a clean clone with an empty HOME, with
+the lock folder beside it as in CI, took 1,640 s (27.3 minutes) of wall time
+on eight cores on 24 December 2026, with 179.5 minutes of user and 0.6
+minutes of system CPU time (180.1 CPU-minutes), measured with `time`, and
 ended with exit 0. Its figures are those of the run of bdf3386 in section 3,
-as that commit and fcc821e carry the same circuits and benches. The spec
-check of the modulator took 1,534 s. In the run of 759662f, from the times
+as that commit and 71fa16f carry the same circuits and benches. The spec
+check of the modulator took 1,516 s. In the run of 759662f, from the times
 of its run folders (each run on one thread, with the cores shared), the
 eleven 576-cycle modulator runs (each with the model's block decks on its
 input) took about 146 minutes, the eight settling runs 21, the four
 power-up runs 13 and every other bench about 7. On a machine with two cores
-the same run should take about 92 minutes, half its CPU time, inside the
+the same run should take about 90 minutes, half its CPU time, inside the
 120-minute limit (estimated, not run on two cores). On eight cores it is
 inside 45 minutes and above the 30-minute aim.
 
 The CPU time has risen from 162.9 minutes in the run of commit c5d4cdc,
 through 172.4 (33f24ea), 178.3 (bdf3386, with other work on the machine)
-and 191.0 (759662f), and read 183.9 here, 16 minutes under the 200 that the
-two-core limit allows, with the same decks as 759662f, so two runs of the
-same decks differ by about 7 CPU-minutes. The held integrating phase of the
+and 191.0 (759662f), and read 183.9 (fcc821e) and 180.1 here, 20 minutes
+under the 200 that the two-core limit allows. These last three have the same
+decks, so runs of the same decks differ by up to 11 CPU-minutes. The held integrating phase of the
 settling bench adds an estimated 2 minutes (400 ns on 4.2 us of simulated
 time in each of its eight runs). The whole-circuit decks have not changed
 since c5d4cdc, and the cause of the rest of the rise was not found, so the
