@@ -61,16 +61,24 @@ XCC2    OUTN   OUTP   cap_cmim w=104u l=104u $ reversed, so each output sees one
 * ----------------------------------------------------------------------------
 * Sense caps follow the output common mode; refresh caps carry VBC - VCM onto
 * them, so CMFB rests at VBC when the outputs sit at VCM. VBC comes from a
-* sixth-scale replica of both output stages, so the rest level follows the
-* pull-up to pull-down imbalance over corners and over the rest current.
-XMFP    OUTP   CMFB   VSS    VSS    sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ takes the pull-up's excess over the pull-down
-XMFN    OUTN   CMFB   VSS    VSS    sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* output stage replicas at 1/6, both sides summed into the rest diode
+* sixth-scale replica of both output stages and of the CMFB sources, so the
+* rest level follows the pull-up to pull-down imbalance over corners and over
+* the rest current.
+* The CMFB sources give the CMFB devices a current of their own. Without
+* them these carry only the pull-up's excess, 0.3 uA at slow_cold, and the
+* common-mode loop crossed over at 2 MHz, too slow for the kick at the
+* start of PH2.
+XMKP    OUTP   VBP    VDD    VDD    sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ CMFB source, 1.2 tail units, 2.8 uA, for a 5 MHz crossover at slow_hot extracted
+XMKN    OUTN   VBP    VDD    VDD    sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMFP    OUTP   CMFB   VSS    VSS    sg13_lv_nmos w=12u l=1u ng=6 as=3.16p ad=2.28p ps=18.88u pd=14.28u $ 2 um fingers, weak inversion at the source current for the most gm
+XMFN    OUTN   CMFB   VSS    VSS    sg13_lv_nmos w=12u l=1u ng=6 as=3.16p ad=2.28p ps=18.88u pd=14.28u
+* output stage and source replicas at 1/6, both sides summed into the rest diode
 XMRUP   VBC    GP     VDD    VDD    sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ XMUP / 6
 XMRUN   VBC    GN     VDD    VDD    sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ XMUN / 6
 XMROP   VBC    AP     VSS    VSS    sg13_lv_nmos w=6.667u l=0.4u ng=1 as=2.267p ad=2.267p ps=14.01u pd=14.01u $ XMOP / 6
 XMRON   VBC    AN     VSS    VSS    sg13_lv_nmos w=6.667u l=0.4u ng=1 as=2.267p ad=2.267p ps=14.01u pd=14.01u $ XMON / 6
-XMRN    VBC    VBC    VSS    VSS    sg13_lv_nmos w=1.7u l=1u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u $ 3/7 of XMFP rather than 1/3, because the replicas sit at VBC and not at VCM (CM error -13 to +4 mV over corners)
+XMRK    VBC    VBP    VDD    VDD    sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ (XMKP + XMKN) / 6
+XMRN    VBC    VBC    VSS    VSS    sg13_lv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ 0.375 of XMFP rather than 1/3, because the replicas sit at VBC and not at VCM (CM error -10 to +7 mV over corners)
 * sensing and refresh capacitors
 XCSP    OUTP   CMFB   cap_cmim w=16.2u l=16.2u $ about 400 fF, so the switch charge moves CMFB by a few mV only
 XCSN    OUTN   CMFB   cap_cmim w=16.2u l=16.2u $ about 400 fF

@@ -34,8 +34,8 @@ XMDN    AN     BP     VSS    VSS    sg13_lv_nmos w=15.5u l=0.5u ng=31 as=3.02p a
 * Unit finger W = 0.5 um, L = 0.4 um, so every ratio is a whole finger count.
 XMAP    AP     AP     VSS    VSS    sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ratio A, one finger
 XMAN    AN     AN     VSS    VSS    sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ratio A
-XMOP    OUTP   AP     VSS    VSS    sg13_lv_nmos w=8u l=0.4u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u $ pull-down, 16 fingers of A
-XMON    OUTN   AN     VSS    VSS    sg13_lv_nmos w=8u l=0.4u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u $ pull-down
+XMOP    OUTP   AP     VSS    VSS    sg13_lv_nmos w=9.5u l=0.4u ng=19 as=1.88p ad=1.88p ps=17.52u pd=17.52u $ pull-down, 19 fingers of A, near the pull-up's 18 so that slewing lifts the common mode little
+XMON    OUTN   AN     VSS    VSS    sg13_lv_nmos w=9.5u l=0.4u ng=19 as=1.88p ad=1.88p ps=17.52u pd=17.52u $ pull-down
 XMIP    GN     AP     VSS    VSS    sg13_lv_nmos w=1u l=0.4u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ intermediate, 2 fingers of A
 XMIN    GP     AN     VSS    VSS    sg13_lv_nmos w=1u l=0.4u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ intermediate
 XMGP    GP     GP     VDD    VDD    sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS diode, one finger
@@ -48,24 +48,30 @@ XMUN    OUTN   GN     VDD    VDD    sg13_lv_pmos w=18u l=0.4u ng=9 as=3.72p ad=3
 * ----------------------------------------------------------------------------
 * The class-AB transconductance is C times the input pair, far more than the
 * integrator load needs, so the dominant pole is set by this differential cap.
-XCC1    OUTP   OUTN   cap_cmim w=76u l=76u $ 8.7 pF, up from 70 um so the longer slew reaches the peak current at fast_hot
-XCC2    OUTN   OUTP   cap_cmim w=76u l=76u $ reversed, so each output sees one top and one bottom plate
+XCC1    OUTP   OUTN   cap_cmim w=79u l=79u $ 9.4 pF, up from 76 um for the phase margin when fast and cold at 1.32 V, once the pull-down grew to 19
+XCC2    OUTN   OUTP   cap_cmim w=79u l=79u $ reversed, so each output sees one top and one bottom plate
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ----------------------------------------------------------------------------
 * Sense caps follow the output common mode; refresh caps carry VBC - VCM onto
 * them, so CMFB rests at VBC when the outputs sit at VCM. VBC comes from a
-* ninth-scale replica of both output stages, so the rest level follows the
-* pull-up to pull-down imbalance over corners and over the rest current.
-XMFP    OUTP   CMFB   VSS    VSS    sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ takes the pull-up's excess over the pull-down
+* ninth-scale replica of both output stages and of the CMFB sources, so the
+* rest level follows the pull-up to pull-down imbalance over corners and over
+* the rest current.
+* With the pull-down near the pull-up the excess left for the CMFB devices is
+* close to zero, so the small CMFB sources keep them conducting.
+XMKP    OUTP   VBP    VDD    VDD    sg13_lv_pmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ CMFB source, 0.15 tail unit, held small for the slew ratio at fast_hot
+XMKN    OUTN   VBP    VDD    VDD    sg13_lv_pmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMFP    OUTP   CMFB   VSS    VSS    sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ takes the pull-up's excess over the pull-down and the source current
 XMFN    OUTN   CMFB   VSS    VSS    sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* output stage replicas at 1/9, both sides summed into the rest diode
+* output stage and source replicas at 1/9, both sides summed into the rest diode
 XMRUP   VBC    GP     VDD    VDD    sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ XMUP / 9
 XMRUN   VBC    GN     VDD    VDD    sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ XMUN / 9
-XMROP   VBC    AP     VSS    VSS    sg13_lv_nmos w=0.889u l=0.4u ng=1 as=0.302p ad=0.302p ps=2.458u pd=2.458u $ XMOP / 9
-XMRON   VBC    AN     VSS    VSS    sg13_lv_nmos w=0.889u l=0.4u ng=1 as=0.302p ad=0.302p ps=2.458u pd=2.458u $ XMON / 9
-XMRN    VBC    VBC    VSS    VSS    sg13_lv_nmos w=1.9u l=1u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u $ 0.475 of XMFP rather than 2/9, because the replicas sit at VBC and not at VCM (CM error -4 to +5 mV over corners)
+XMROP   VBC    AP     VSS    VSS    sg13_lv_nmos w=1.056u l=0.4u ng=1 as=0.359p ad=0.359p ps=2.792u pd=2.792u $ XMOP / 9
+XMRON   VBC    AN     VSS    VSS    sg13_lv_nmos w=1.056u l=0.4u ng=1 as=0.359p ad=0.359p ps=2.792u pd=2.792u $ XMON / 9
+XMRK    VBC    VBP    VDD    VDD    sg13_lv_pmos w=0.17u l=1u ng=1 as=0.058p ad=0.058p ps=1.02u pd=1.02u $ (XMKP + XMKN) / 9
+XMRN    VBC    VBC    VSS    VSS    sg13_lv_nmos w=1.9u l=1u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u $ 0.475 of XMFP rather than 2/9, because the replicas sit at VBC and not at VCM (CM error -12 to +10 mV over corners)
 * sensing and refresh capacitors
 XCSP    OUTP   CMFB   cap_cmim w=16.2u l=16.2u $ about 400 fF, so the switch charge moves CMFB by a few mV only
 XCSN    OUTN   CMFB   cap_cmim w=16.2u l=16.2u $ about 400 fF
