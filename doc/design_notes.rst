@@ -691,6 +691,101 @@ A pull-up of 13 units with 17.5 pF took 4.4 to 5.6 ns more settling at tt
 and slow_hot on the schematic. The slew ratio stays in signoff/pending with the first cut's
 figure.
 
+2.16 CMFB sources and the balance of ota2
+-----------------------------------------
+The CMFB devices of both OTAs carried only the pull-up's excess over the
+pull-down, about 0.3 uA in ota1 at slow_cold, so the common-mode loop of
+ota1 crossed over at 2.6 and 1.6 MHz (PH1 and PH2, extracted) and the
+startup row had no figure at slow_cold and fast_hot. A PMOS source from VBP
+on each output now gives the CMFB devices a current of their own, and a
+sixth-scale copy of both sources joins the output-stage replicas that set
+VBC. In ota1 the sources are 6/1 um (about 2.8 uA at tt), and the CMFB
+devices are 12/1 um in 2 um fingers, so they stay in weak inversion. The
+loop1 bench on the extracted ota1 (signoff sim, 24 December 2026) gave the
+common-mode crossovers below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossover PH1 / PH2 (MHz)
+     - Output common mode against VCM (mV)
+   * - tt
+     - 12.4 / 8.1
+     - +0.4
+   * - slow_cold
+     - 11.0 / 6.8
+     - +10.2
+   * - slow_hot
+     - 9.4 / 5.9
+     - -5.9
+   * - fast_hot
+     - 19.2 / 12.8
+     - -12.4
+
+Sources of 4 um with 8 um CMFB devices reached only 5.1 and 4.9 MHz in PH2
+at slow_cold and slow_hot (extracted), because the gm of a weak-inversion
+device at a set current falls as the temperature rises.
+
+With ota1 mended, x2 held the startup row instead. Its common mode ended
+34.4 mV above VCM at slow_cold. A plain run of the startup deck at
+fast_hot, averaged over the cycle, showed the cause: while ota2 slews, its
+pull-up (18 units of the mirror diode) outruns its pull-down (16), so x2's
+common mode rises by up to 69 mV, and the CMFB devices, near zero current,
+bring it back over more than the half period. The startup bench on the
+schematic of every block, with ota1's sources at 4 um (signoff sim, 24
+December 2026), read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ota2
+     - slow_cold (us)
+     - fast_hot (us)
+     - x2 common mode on the sampling edges at slow_cold / fast_hot (mV)
+   * - as before
+     - 25, x2 ends at +34.4
+     - 23.9
+     - up to +36 / +37
+   * - CMFB sources of 0.5 uA
+     - 25
+     - 25
+     - up to +34 / +37
+   * - pull-down 18, no sources
+     - 3.43
+     - 3.26
+     - -6 to +24 / -6 to +29
+   * - pull-down 18, sources of 0.35 uA
+     - 2.93
+     - 21.5
+     - up to +25 / up to +34
+   * - pull-down 19, sources of 0.35 uA
+     - 3.43
+     - 3.26
+     - -9 to +19 / -14 to +23
+   * - pull-down 20, sources of 0.45 uA
+     - 24.1
+     - 3.18
+     - down to -44 / -18 to +17
+
+So ota2 takes a pull-down of 19 units and sources of 0.75/1 um. With the
+pull-down near the pull-up the replicas' net current into the rest diode
+is a small difference of large currents, and its output common mode spans
+-12.5 mV (fast_hot) to +9.7 mV (slow_cold) at its DC operating point. The
+larger pull-down raised the crossover of ota2, whose phase margin at the
+crossing fast and cold at 1.32 V fell to 54.2 degrees in PH1, so its
+compensation grew from 8.7 to 9.4 pF (56.2 degrees). Before that last
+change, the startup bench with the final ota1 extracted gave 3.18 to
+3.60 us at the four corners.
+
+The sources cost slew ratio. They add about 6 uA to the 135 uA quiescent
+current of ota1 at fast_hot, where the row reads 3.77 in place of 3.98
+(extracted), and ota2 reads 4.08 in place of 4.21 there. Replicas of VBC at
+half their size, tried to win the current back, moved VBC and lost more of
+the peak (3.74 for ota1), so they stay at full size. Settling did not move
+(87.6 and 116.6 ns at tt and slow_hot on the schematic, against 88.1 and
+116.0 before).
+
 3. Clocks, comparator and DAC driver
 ====================================
 

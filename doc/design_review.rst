@@ -499,6 +499,51 @@ The loop figures of both OTAs, PH1 / PH2, are listed below.
      - 102.9 / 99.5
      - 4.4
 
+The loop benches of both OTAs were run again at the five crossings with
+`signoff sim benches/crossings.toml` on 24 December 2026, after the CMFB
+sources and the larger pull-down of ota2 went in (commit 37cec05, every
+block on its schematic). The figures are listed below as PH1 / PH2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota1 gain (dB), pm (deg), CM error (mV)
+     - ota1 CM crossover (MHz)
+     - ota2 gain (dB), pm (deg), CM error (mV)
+   * - fast_hot_low
+     - 49.2, 74.1 / 78.2, 19.6
+     - 21.0 / 12.7
+     - no figure: ota2's outputs sit 25.8 mV below VCM
+   * - fast_cold_high
+     - 62.6, 67.1 / 69.7, 0.7
+     - 22.2 / 13.4
+     - 56.4, 56.2 / 62.5, 5.6
+   * - slow_cold_bcs
+     - 62.3, 67.5 / 70.3, 10.2
+     - 17.4 / 10.0
+     - 57.5, 59.0 / 67.2, 9.7
+   * - slow_hot_bcs
+     - 56.0, 63.2 / 68.2, 5.9
+     - 14.5 / 8.7
+     - 52.2, 65.7 / 72.5, 9.2
+   * - fast_hot_wcs
+     - 49.8, 74.3 / 78.6, 12.4
+     - 25.1 / 14.4
+     - 49.4, 73.7 / 78.6, 12.5
+
+Two failures were found. At fast_cold_high ota2's margin in PH1 fell to
+54.2 degrees, mended by its larger compensation (the 56.2 above is the
+mended figure, from a run of that crossing alone). At fast_hot_low the
+output common mode of ota2 sits 25.8 mV below VCM, outside the loop bench's
+20 mV window, so that bench gives no figure; with its old pull-down of 16
+it read 16.0 mV. It is not mended and stays listed here: the replicas that
+set VBC see the pull-up's excess as a small difference of two large
+currents once the pull-down is near the pull-up, and the hot, low-supply
+crossing moves it most. ota1 reads 19.6 mV there, within its 20 mV by
+0.4 mV. The ota2 figures at fast_cold_high other than the margin were read
+before the compensation change.
+
 4. Whole-circuit runs with the restart library
 ==============================================
 
@@ -1054,17 +1099,21 @@ and the first cut's figures stand in signoff/pending.
        common mode of x1, kicked about 100 mV at the start of each PH2,
        is read up to 37 mV off at the sampling edge.
      - serious
-     - Open. The CMFB crossover is to be at least 5 MHz at slow_cold. The
-       kick has two parts (design notes, "Common-mode kick at the start
-       of PH2"): a dip of up to 145 mV at slow_cold from the output
-       stages' unequal currents while they slew, and a rise of 47 mV from
-       charge put onto the virtual ground and Cf1 at the PH2 edge. The
-       rise is the gate charge of the virtual-ground switches on PH2E
-       and the lift of the floating Cs1 plates when the input switches
-       open, and it is gone within 10 ns.
-     - The startup row at every corner (today 3.1 us at tt and slow_hot,
-       no settling at slow_cold and fast_hot); a project row for the CMFB
-       crossover is to come with the changed core.
+     - Built. The CMFB devices of both OTAs get a current of their own
+       from a PMOS source on each output, copied into the replicas that
+       set VBC, and the pull-down of ota2 grew from 16 to 19 units so that
+       its slewing lifts x2's common mode little (design notes, "CMFB
+       sources and the balance of ota2"). The kick has two parts (design
+       notes, "Common-mode kick at the start of PH2"): a dip of up to 145
+       mV at slow_cold from the output stages' unequal currents while they
+       slew, and a rise of 47 mV from the gate charge of the
+       virtual-ground switches on PH2E and the lift of the floating Cs1
+       plates, gone within 10 ns.
+     - The project row cm_crossover_ota1 (at least 5 MHz in each phase at
+       every corner) from loop1, and the startup row at every corner, in
+       the sign-off run of commit 37cec05 (README, section 3). Before it,
+       loop1 on the extracted ota1 read 5.9 MHz in PH2 at slow_hot, the
+       lowest, and the startup bench 3.18 to 3.60 us.
    * - H3
      - The VCMI replica in the bias block draws 57 uA at tt, as much as
        the ota1 tail, for a voltage that needs only a current density.
