@@ -1259,6 +1259,20 @@ Four layouts started at once on the old script failed in four of eight
 tries. layout/ota1.py now gives the kit's Python its own TMPDIR, eight
 of eight such builds finished, and tests/test_layout.py draws four at once.
 
+4.13 Time steps below the printed precision
+-------------------------------------------
+In the sign-off run of .ci/run on commit 37cec05 the modulator point at tt
+and -0.5 FS ran all 96 us, but near 77.84 us it took steps of about 1e-16 s,
+with 17,536 restores of the restart library over the run. wrdata prints
+time to nine significant digits, so neighbouring rows printed the same time
+and the waveform reader stopped with "time does not increase". The rows
+dc_tracking, function_typical, power and model_agreement therefore had no
+value at that point, and the spec check ended in an error. The cause of the
+tiny steps (which node, and why the new CMFB sources of ota1 and ota2 bring
+it at this point) was not found in this change. Not mended: the reader
+rightly refuses a scale that does not increase, and the fix is to find the
+stiff node, then print time with more digits only if the steps are real.
+
 5. Model
 ========
 
