@@ -4,7 +4,7 @@
 # ============================================================================
 """Command bench: the modulator on transistors at one DC input.
 
-Fills benches/modulator_deck.sp, runs 64 cycles of settling and 512 cycles
+Fills benches/modulator_deck.sp, runs 32 cycles of settling and 512 cycles
 of record in ngspice at the corner that signoff gives, with the restart
 library in place of the kit's psp103.osdi (fenland/spice.py), then prints
 error_pct (bit-stream mean against the input, in percent of full scale),
@@ -44,7 +44,7 @@ PERIOD      = 1 / 6e6
 DELAY       = 10e-9
 RAMP        = 0.5e-6
 STEP        = 10e-9               # largest time step; edges are refined by the error control
-SETTLE      = 64
+SETTLE      = 32                  # cycles; the startup bench settles in 3.6 us (22 cycles) at worst
 CYCLES      = 512
 FULL_SCALE  = 0.5                 # V, differential peak
 VCM         = 0.54

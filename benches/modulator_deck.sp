@@ -4,7 +4,7 @@ fenland-delta modulator, ${vin_fs} FS
 * ============================================================================
 * A plain deck that benches/modulator.py fills (its dollar fields) and runs with
 * the restart library. Every node starts at zero and the supply and sources
-* ramp up together; then 64 cycles of settling and 512 of record.
+* ramp up together; then 32 cycles of settling and 512 of record.
 
 .include ${header}
 .include ${netlist}
@@ -52,6 +52,10 @@ xdut vdd 0 inp inn refp refn vcm ibias clk bs modulator
 
 .control
 set num_threads=1
+* Time to 16 significant digits: after a near miss of a clock breakpoint
+* ngspice takes accepted steps of about 1e-15 s, which the default 9 digits
+* print as equal times (design notes, "Time steps below the printed precision").
+set numdgt=15
 save v(clk) v(bs) v(vdd) i(vsup) v(inp_s) i(vinp) v(inn_s) i(vinn) v(refp_s) i(vrefp) v(refn_s) i(vrefn) v(vcm_s) i(vvcm) v(clk_s) i(vclk)
 tran ${step} ${stop} uic
 let ptot = -v(vdd)*i(vsup) - v(inp_s)*i(vinp) - v(inn_s)*i(vinn) - v(refp_s)*i(vrefp) - v(refn_s)*i(vrefn) - v(vcm_s)*i(vvcm) - v(clk_s)*i(vclk)

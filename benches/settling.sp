@@ -104,10 +104,17 @@ xcmp  vdd 0 yp yn ckc dcmp bs comparator
 xdac  vdd 0 d ph2 rppb rnp rpnb rnn dacdrv
 cbs   bs 0 50f
 
-.tran 0.2n {t_end+2n} uic
+* Steps of at most 1 ns: against 0.2 ns the settling times moved by 0.12
+* and 0.17 ns at tt and the run took 31% less CPU time (design notes, "CI time
+* of the changed CMFB").
+.tran 0.2n {t_end+2n} 0 1n uic
 
 .control
 set num_threads=1
+* Time to 16 significant digits: after a near miss of a clock breakpoint
+* ngspice takes accepted steps of about 1e-15 s, which the default 9 digits
+* print as equal times (design notes, "Time steps below the printed precision").
+set numdgt=15
 save v(x1p) v(x1n) v(ph2e) v(d)
 run
 wrdata settling.txt v(x1p) v(x1n) v(ph2e) v(d)

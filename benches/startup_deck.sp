@@ -46,6 +46,10 @@ xdut vdd_s 0 inp inn refp refn vcm ibias clk bs modulator
 
 .control
 set num_threads=1
+* Time to 16 significant digits: after a near miss of a clock breakpoint
+* ngspice takes accepted steps of about 1e-15 s, which the default 9 digits
+* print as equal times (design notes, "Time steps below the printed precision").
+set numdgt=15
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bs) v(clk)
 tran 10n 25u uic
 wrdata ${data} v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bs) v(clk)

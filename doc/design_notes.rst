@@ -1262,16 +1262,53 @@ of eight such builds finished, and tests/test_layout.py draws four at once.
 4.13 Time steps below the printed precision
 -------------------------------------------
 In the sign-off run of .ci/run on commit 37cec05 the modulator point at tt
-and -0.5 FS ran all 96 us, but near 77.84 us it took steps of about 1e-16 s,
-with 17,536 restores of the restart library over the run. wrdata prints
-time to nine significant digits, so neighbouring rows printed the same time
-and the waveform reader stopped with "time does not increase". The rows
-dc_tracking, function_typical, power and model_agreement therefore had no
-value at that point, and the spec check ended in an error. The cause of the
-tiny steps (which node, and why the new CMFB sources of ota1 and ota2 bring
-it at this point) was not found in this change. Not mended: the reader
-rightly refuses a scale that does not increase, and the fix is to find the
-stiff node, then print time with more digits only if the steps are real.
+and -0.5 FS ran all 96 us, but near 77.84 us it took steps of about 1e-15 s.
+wrdata prints time to nine significant digits, so neighbouring rows printed
+the same time and the waveform reader stopped with "time does not increase".
+The rows dc_tracking, function_typical, power and model_agreement therefore
+had no value at that point, and the spec check ended in an error.
+
+Cause. The same deck was run again by hand to 77.846 us with every node
+saved over the last 4 ns and the restart library's debug output on
+(24 December 2026); it gave the same time points as the sign-off run.
+After the breakpoint at the start of a CLK rising edge (77.843333 us) the
+steps doubled from 6.45 ps, and the fifth one landed 1.6e-15 s short of the
+breakpoint at the end of the edge, 0.2 ns later. ngspice then stepped
+1.6e-15 s onto that breakpoint and, as after every breakpoint, started
+again from no more than its last step, so the next steps were 3.1e-15,
+6.2e-15 s and so on, doubling back to 10 ps in twelve steps. No attempt
+was rejected between 77.84353 and 77.84380 us, so there was no stiff node
+and no failed Newton solve: the tiny steps are accepted points of a
+converged solution, only closer together than the printed digits. The
+other ten points of that run had such steps too (down to 2e-14 s at
+fast_hot, +0.5 FS), but none below the printed precision.
+
+Fix. The modulator, startup and settling decks set numdgt = 15, so wrdata
+prints 16 significant digits, which tells apart steps of 1e-20 s at 100 us.
+The reader still refuses a time that does not increase.
+
+4.14 CI time of the changed CMFB
+--------------------------------
+The sign-off run of .ci/run on commit 37cec05 took 211.8 CPU-minutes, over
+the 200 that a machine with two cores allows. From the times of its run
+folders, the eleven modulator points took 161.4 minutes (776 to 926 s
+each), the eight settling runs 23.9, the four power-up runs 14.9 and the
+other benches about 11; against the run of 759662f (146, 21 and 13) each
+group grew by about 10%. The CMFB sources add six MOS instances to the
+whole circuit, and runs of the same decks have differed by up to 11
+CPU-minutes, so the growth was not split further. Two cuts buy it back:
+
+- The settling deck caps its steps at 1 ns instead of 0.2 ns. Run by hand
+  with signoff sim on 24 December 2026, the two edges took 201 CPU-seconds
+  instead of 291 at tt and 216 instead of 308 at slow_cold, and the
+  settling times moved by 0.08 to 0.17 ns (80.545 to 80.423 ns and 71.685
+  to 71.514 ns at tt, 119.69 to 119.61 ns and 117.67 to 117.59 ns at
+  slow_cold). The error control, at gear and reltol = 1e-4, still sets
+  the steps where the step settles.
+- The modulator points settle for 32 cycles instead of 64 before their 512
+  cycles of record, 5.6% fewer cycles. The power-up bench, with a supply
+  ramp of 2 us, holds both common modes within 30 mV from 3.6 us at the
+  latest, 22 cycles; the modulator points ramp in 0.5 us.
 
 5. Model
 ========
