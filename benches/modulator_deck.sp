@@ -10,10 +10,12 @@ fenland-delta modulator, ${vin_fs} FS
 .include ${netlist}
 .include ${root}/cells/modulator.sp
 * Trapezoidal integration with KLU and a 10 ns step cap, about 1.7 times
-* as fast as gear with a 2 ns cap on the same netlist. A looser
-* truncation-error check (trtol = 10 or 20) was faster again but stirred
-* the output common modes by up to 70 mV (design notes, "CI time").
-.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu
+* as fast as gear with a 2 ns cap on the same netlist. trtol = 10 takes 8 to
+* 25% less CPU time than ngspice's 7 here, with the same bit-stream means
+* within one bit and the common modes within 7 mV of it at the five
+* points compared; trtol = 20 stirred them by up to 70 mV, and the startup
+* deck keeps 7 (design notes, "CI time of the changed CMFB").
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 klu trtol=10
 
 * supply, ramped from zero with every node at zero
 vsup  vdd 0 pwl(0 0 ${ramp} ${vdd})

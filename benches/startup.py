@@ -10,7 +10,7 @@ Prints cm_settle_us, the instant from which both integrator output common
 modes hold within 30 mV of VCM (read once per cycle on the rising edge of
 CLK), settle_us, the first toggle of BS after that, and the restart library's
 restore counts. A run whose common modes end outside the band, or whose BS
-stops toggling, gives the run's length (25 us) as its figure.
+stops toggling, gives the run's length (21 us) as its figure.
 """
 
 import pathlib

@@ -5,7 +5,8 @@ fenland-delta power-up
 * A plain deck that benches/startup.py fills (its dollar fields) and runs with
 * the restart library. Every node starts at zero (uic) and the supply,
 * references, VCM and IBIAS ramp up together in 2 us, with the input at 0 FS
-* and the clock running from the start; 25 us in all (the tran line in the
+* and the clock running from the start; 21 us in all, so that a run that
+* never settles still reads above the 20 us limit (the tran line in the
 * control block, where ngspice evaluates no {param}).
 
 .include ${header}
@@ -51,7 +52,7 @@ set num_threads=1
 * print as equal times (design notes, "Time steps below the printed precision").
 set numdgt=15
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bs) v(clk)
-tran 10n 25u uic
+tran 10n 21u uic
 wrdata ${data} v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bs) v(clk)
 quit
 .endc

@@ -1310,6 +1310,64 @@ CPU-minutes, so the growth was not split further. Two cuts buy it back:
   ramp of 2 us, holds both common modes within 30 mV from 3.6 us at the
   latest, 22 cycles; the modulator points ramp in 0.5 us.
 
+The sign-off run of .ci/run on commit a2e69c0, with both cuts, still took
+210.8 CPU-minutes: the settling runs fell to 17.0 minutes, but the eleven
+modulator points read 164.8 (819 to 940 s each) and the power-up runs 16.4,
+so the machine's state moved the same decks by more than the cuts saved.
+Two further cuts were made:
+
+- The modulator deck runs trtol = 10 in place of ngspice's 7. Section 4.11
+  found trtol = 10 stirring x2's common mode at fast_hot in the power-up
+  run of the first CMFB; the changed CMFB was compared here. Each modulator
+  point was run with `signoff sim` on 24 December 2026, with the deck
+  writing the four integrator outputs, eight runs at a time on eight cores,
+  and the common modes read on the rising edge of CLK from cycle 40 on:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Point
+       - CPU time (s), trtol 7 / 10
+       - Bit-stream mean, trtol 7 / 10
+       - Power (mW), trtol 7 / 10
+       - x2 common mode, 5th / 50th / 95th percentile (mV), trtol 7; trtol 10
+     * - tt, +0.5 FS
+       - 797 / 678
+       - 0.5 / 0.5
+       - 0.29894 / 0.29962
+       - -6.9 / -1.0 / 15.2; -1.4 / 3.2 / 22.6
+     * - tt, -0.5 FS
+       - 929 / 698
+       - -0.49609 / -0.5
+       - 0.29891 / 0.29894
+       - -6.1 / -1.3 / 14.6; -0.6 / 3.2 / 19.4
+     * - slow_cold, +0.5 FS
+       - 922 / 688
+       - 0.5 / 0.5
+       - 0.24343 / 0.24321
+       - -12.2 / 9.1 / 22.1; -5.6 / 12.4 / 23.0
+     * - slow_hot, +0.5 FS
+       - 840 / 747
+       - 0.49609 / 0.5
+       - 0.26732 / 0.26749
+       - -9.6 / -2.1 / 8.1; -11.7 / -2.5 / 9.6
+     * - fast_hot, +0.5 FS
+       - 805 / 740
+       - 0.50391 / 0.5
+       - 0.41601 / 0.41194
+       - -7.7 / 1.8 / 26.1; -6.4 / 0.6 / 13.0
+
+  The means differ by one bit of 256 at most, the power by 1% at fast_hot
+  and 0.2% elsewhere, and x1's common mode by about 1 mV at the median. x2's
+  common mode sits about 4 mV higher at tt, and at slow_cold both settings
+  read single cycles 30 mV or more off their median (13 and 11 of 504). At
+  the other six points trtol = 10 gave the same means within one bit of
+  the sign-off run of a2e69c0. The eleven points took 135.9 CPU-minutes
+  in all, against 164.8 in that run. The power-up deck keeps ngspice's
+  trtol, since its common modes are the startup row's figure.
+- The power-up bench runs 21 us instead of 25. Its worst figure is 3.6 us,
+  and a run that never settles still reads above the 20 us limit.
+
 5. Model
 ========
 
