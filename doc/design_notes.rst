@@ -1287,6 +1287,15 @@ Fix. The modulator, startup and settling decks set numdgt = 15, so wrdata
 prints 16 significant digits, which tells apart steps of 1e-20 s at 100 us.
 The reader still refuses a time that does not increase.
 
+The CI run of the previous submission ended with exit 2 after 1,678 s,
+with SIGNOFF FAIL for the modulator in its spec check and SIGNOFF PASS for
+ota1. The part of its log that was available names neither the failed item
+nor the commit. cbcc22f, the last commit before this fix, differs from
+37cec05 only in documents and signoff/pending, so its run would meet the
+same stop, but it is not known that this point was the cause there. The
+clean-clone run of 090d421, with the fix, ended with exit 0, and every
+modulator point gave its figures.
+
 4.14 CI time of the changed CMFB
 --------------------------------
 The sign-off run of .ci/run on commit 37cec05 took 211.8 CPU-minutes, over
@@ -1367,6 +1376,12 @@ Two further cuts were made:
   trtol, since its common modes are the startup row's figure.
 - The power-up bench runs 21 us instead of 25. Its worst figure is 3.6 us,
   and a run that never settles still reads above the 20 us limit.
+
+The sign-off run of .ci/run on commit 090d421 in a clean clone, with all
+four cuts, took 192.4 CPU-minutes and 1,754 s on eight cores: the eleven
+modulator points 149.6 minutes (748 to 890 s each), the settling runs 16.0
+and the power-up runs 14.0. It is inside the 200 CPU-minutes by less than
+runs of the same decks have differed.
 
 5. Model
 ========

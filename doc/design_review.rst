@@ -322,23 +322,53 @@ The runs of this work gave the findings below.
        output check of G4 (20.18 and 20.22 mV), and signoff counts a voided
        run as no catch.
      - minor
-     - The check stays. The fault stays in tests/faults/ as a listed miss
-       in signoff/pending, and a second fault, ota1_compensation_halved
-       (compensation capacitors of 74 um in place of 104 um), guards the
-       loop bench.
-     - The faults check of `signoff run`: the second fault read pm_ota1
-       37.85 degrees at tt (7 of 8 runs below 55) in a faulted copy run
-       with `signoff sim` on 23 December 2026.
+     - The check stays. Since the CMFB sources went in (commit 37cec05)
+       every loop run of the faulted copy gives its figures, so the fault
+       is caught and has left signoff/pending. A second fault,
+       ota1_compensation_halved (compensation capacitors of 74 um in place
+       of 104 um), guards the loop bench's phase margin.
+     - The faults check of the sign-off run of commit 090d421:
+       ota1_shunt_starves_mirror caught by gain_ota1 (26.74 dB at
+       slow_cold, PH2, all 8 runs below 46 dB) and
+       ota1_compensation_halved by pm_ota1 (37.06 degrees at tt, 7 of 8
+       runs below 55).
    * - W3
      - Read on the rising edge of CLK, the integrator common modes during
        startup alternate with the bit, x1 from +37 to -30 mV at slow_cold;
        their cycle means lie 54 mV below to 28 mV above VCM.
      - serious
-     - Not fixed. The CMFB loop of ota1 crosses over at 1.6 MHz at
-       slow_cold; a CMFB transconductor of higher gm/ID raised that by 17
-       to 20% only (schematic). Five attempts are in the design notes ("Common mode at the
-       sampling edge during startup").
-     - The startup row, pending.
+     - Built with H2. The CMFB devices of both OTAs get a current of
+       their own (commit 37cec05), and ota1's CMFB loop crosses over at
+       5.9 MHz or more. Five earlier attempts are in the design notes
+       ("Common mode at the sampling edge during startup"), and the fix in
+       "CMFB sources and the balance of ota2".
+     - The startup row, met at every corner in the sign-off run of commit
+       090d421 (3.18 to 3.60 us), and the project row cm_crossover_ota1.
+   * - W4
+     - In the sign-off run of commit 37cec05 the modulator point at tt and
+       -0.5 FS ran its whole transient, but after a near miss of a clock
+       breakpoint ngspice took steps of about 1e-15 s, which wrdata's nine
+       digits print as equal times. The waveform reader stopped, four rows
+       had no value at that point, and the spec check ended in an error.
+     - serious
+     - The modulator, startup and settling decks print time to 16
+       significant digits, and the reader still refuses a time that does
+       not increase (design notes, "Time steps below the printed
+       precision").
+     - The eleven modulator points of the sign-off run of commit 090d421,
+       each with its figures.
+   * - W5
+     - One bit of the 512-cycle mean is 0.39% FS, so model_agreement
+       (0.5% FS) fails if the transistors' count and the model's differ
+       by two bits, and dc_tracking (1% FS) by three. The transistors'
+       count moves by a bit with small changes of the error control,
+       which other machines' arithmetic may also bring.
+     - minor
+     - None in the circuit. The spread was measured (design notes, "Bit
+       counts under small changes of the error control"), and every
+       count stayed within one bit of the ideal.
+     - The runs listed in that note, and model_agreement and dc_tracking
+       in every sign-off run.
 
 2. Runs for R1
 ==============
@@ -653,6 +683,104 @@ iteration 101. At tt the common modes hold from 3.68 us and BS toggles at
 because a common mode ends outside the 30 mV band: x2 at 41 mV (slow_cold)
 and 36 mV (slow_hot) below VCM, x1 at 105 mV (fast_hot) above it, as F5 found.
 That row stays in signoff/pending for the CMFB work.
+
+The same points in the sign-off run of .ci/run in a clean clone of commit
+090d421 (24 December 2026, ota1 extracted and merged, trtol = 10 in the
+modulator deck, 32 settling cycles) all completed with the figures below.
+The model gave exactly the input at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input (FS)
+     - Mean
+     - Error (% FS)
+     - Power (mW)
+     - Restored after a rejected step
+     - Restored after iteration 101
+   * - tt
+     - -0.5
+     - -0.500000
+     - 0.0000
+     - 0.29894
+     - 11,574
+     - 71
+   * - tt
+     - -0.25
+     - -0.250000
+     - 0.0000
+     - 0.31570
+     - 11,307
+     - 58
+   * - tt
+     - 0
+     - 0.000000
+     - 0.0000
+     - 0.32192
+     - 11,140
+     - 47
+   * - tt
+     - 0.25
+     - 0.250000
+     - 0.0000
+     - 0.31613
+     - 11,244
+     - 47
+   * - tt
+     - 0.5
+     - 0.500000
+     - 0.0000
+     - 0.29962
+     - 11,250
+     - 55
+   * - slow_cold
+     - -0.5
+     - -0.503906
+     - 0.3906
+     - 0.24362
+     - 9,609
+     - 105
+   * - slow_cold
+     - 0.5
+     - 0.500000
+     - 0.0000
+     - 0.24321
+     - 10,029
+     - 85
+   * - slow_hot
+     - -0.5
+     - -0.500000
+     - 0.0000
+     - 0.26733
+     - 9,502
+     - 42
+   * - slow_hot
+     - 0.5
+     - 0.500000
+     - 0.0000
+     - 0.26749
+     - 9,651
+     - 47
+   * - fast_hot
+     - -0.5
+     - -0.500000
+     - 0.0000
+     - 0.41169
+     - 13,648
+     - 278
+   * - fast_hot
+     - 0.5
+     - 0.500000
+     - 0.0000
+     - 0.41194
+     - 13,898
+     - 252
+
+Its four startup runs, of 21 us, settled at every corner: the common
+modes hold within 30 mV from 3.18 us (3.34 us at tt), and BS toggles from
+3.18 us at fast_hot to 3.60 us at tt, with 2 to 46 restores after
+iteration 101.
 
 5. Corners, mismatch and the drawn ota1
 =======================================
@@ -1111,9 +1239,10 @@ and the first cut's figures stand in signoff/pending.
        plates, gone within 10 ns.
      - The project row cm_crossover_ota1 (at least 5 MHz in each phase at
        every corner) from loop1, and the startup row at every corner, in
-       the sign-off run of commit 37cec05 (README, section 3). Before it,
-       loop1 on the extracted ota1 read 5.9 MHz in PH2 at slow_hot, the
-       lowest, and the startup bench 3.18 to 3.60 us.
+       the sign-off runs of commits 37cec05 and 090d421 (README, section
+       3). In the run of 090d421 loop1 on the extracted ota1 read 5.94 MHz
+       in PH2 at slow_hot, the lowest, and the startup bench 3.18 to
+       3.60 us.
    * - H3
      - The VCMI replica in the bias block draws 57 uA at tt, as much as
        the ota1 tail, for a voltage that needs only a current density.
@@ -1129,10 +1258,12 @@ and the first cut's figures stand in signoff/pending.
      - minor
      - Built. A run whose common modes end outside the 30 mV band, or
        whose BS stops toggling after they settle, gives the run's length
-       (25 us) as settle_us, with the reason on standard error.
+       (25 us, 21 us since commit 090d421) as settle_us, with the reason
+       on standard error.
      - The startup row in the sign-off run of commit bdf3386: 25 us, the
        run's length, at slow_cold and fast_hot, and 3.095 us at tt and
-       slow_hot.
+       slow_hot. Since the CMFB sources (H2) every corner settles, 3.18 to
+       3.60 us in the run of commit 090d421.
    * - H9
      - The settling bench read the step against x1 at the end of the
        integrating phase, so an integrator still moving when the phase
@@ -1151,7 +1282,7 @@ and the first cut's figures stand in signoff/pending.
        and 78.8 ns at tt on the rising edge, 96.1 and 70.3 ns on the
        falling edge (old reading 77.3 ns at slow_hot). In the sign-off
        run of commit bdf3386 the row reads 70.3 to 117.5 ns, worst at
-       slow_cold.
+       slow_cold, and in that of commit 090d421 71.5 to 119.6 ns.
    * - J1
      - A shunt saturated by 100 mV at rest needs the mirror diode to rest
        at 0.30 V or more, and on a step its VGS reaches 0.73 to 0.96 V at

@@ -54,7 +54,7 @@ is captured on the rising edge.
 ## 3. Results
 
 Every figure below comes from the sign-off run of `.ci/run` on commit
-bdf3386 in a clean clone with an empty HOME, on 24 December 2026. It ended
+090d421 in a clean clone with an empty HOME, on 24 December 2026. It ended
 with exit 0: SIGNOFF OPEN for the modulator, every failure of which stands
 in signoff/pending, and SIGNOFF PASS for ota1. ota1 is simulated from its
 extracted layout (Magic's extraction with the fingers of each device
@@ -68,51 +68,54 @@ extracted ones, the mismatch samples and the plots.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_typical, DC transfer at five inputs (% FS) | 1 | 0.3906 | tt, -0.5 and +0.5 FS | met |
-| dc_tracking (% FS) | 1 | 0.3906 | tt, slow_cold, fast_hot | met |
-| power (mW) | 0.7 | 0.28996 | tt, -0.5 FS | met |
-| startup (us) | 20 | 25 (the run's length: a common mode never settles); 3.095 at tt and slow_hot | slow_cold, fast_hot | open |
-| sndr, model (dB) | 80 | 75.315 (79.146 at tt, 80.112 at slow_cold) | slow_hot | open |
-| sndr_stretch, model (dB) | 86 | 79.146 | tt | stretch, printed |
-| model_agreement (% FS) | 0.5 | 0.3906 | tt, slow_cold, fast_hot | met |
+| function_typical, DC transfer at five inputs (% FS) | 1 | 0 | tt, every input | met |
+| dc_tracking (% FS) | 1 | 0.3906 | slow_cold, -0.5 FS | met |
+| power (mW) | 0.7 | 0.29962 | tt, +0.5 FS | met |
+| startup (us) | 20 | 3.595 (3.181 at fast_hot) | tt | met |
+| sndr, model (dB) | 80 | 75.595 (79.233 at tt, 79.836 at slow_cold) | slow_hot | open |
+| sndr_stretch, model (dB) | 86 | 79.233 | tt | stretch, printed |
+| model_agreement (% FS) | 0.5 | 0.3906 | slow_cold, -0.5 FS | met |
 | loop_sndr, project row, model (dB) | 86 | 87.874 | slow_cold | met |
-| noise, .noise estimate (uVrms) | 12 | 23.655 | slow_hot | open |
-| settling, against the settled value (ns) | 70 | 117.541 (78.808 at tt) | slow_cold, edge = 1 | open |
-| slew_ratio_ota1 | 4 | 3.975 | fast_hot | open |
-| slew_ratio_ota2 | 4 | 4.207 | fast_hot | met |
-| slew_ratio_mismatch, 8 samples | 4 | 5.063 | tt, sample 7 | met |
-| gain_ota1 (dB) | 46 | 51.054 | fast_hot, PH1 | met |
-| pm_ota1 (deg) | 55 | 57.025 | tt, PH1 | met |
-| cm_pm_ota1 (deg) | 55 | 99.794 | tt, PH2 | met |
-| gain_ota2 (dB) | 46 | 49.678 | fast_hot, PH1 | met |
-| pm_ota2 (deg) | 55 | 63.573 | tt, PH1 | met |
-| cm_pm_ota2 (deg) | 55 | 99.570 | tt, PH2 | met |
-| pm_ota1_mismatch, project row, 8 samples (deg) | 55 | 45.409 | tt, PH1, sample 7 | open |
-| cm_error_ota1 / cm_error_ota2, project rows (mV) | 20 | 13.068 / 6.519 | slow_hot | met |
+| noise, .noise estimate (uVrms) | 12 | 23.651 | slow_hot | open |
+| settling, against the settled value (ns) | 70 | 119.607 (80.423 at tt) | slow_cold, edge = 1 | open |
+| slew_ratio_ota1 | 4 | 3.767 | fast_hot | open |
+| slew_ratio_ota2 | 4 | 4.082 | fast_hot | met |
+| slew_ratio_mismatch, 8 samples | 4 | 4.430 | tt, sample 6 | met |
+| gain_ota1 (dB) | 46 | 49.824 | fast_hot, PH1 | met |
+| pm_ota1 (deg) | 55 | 56.898 | tt, PH1 | met |
+| cm_pm_ota1 (deg) | 55 | 94.690 | slow_cold, PH2 | met |
+| gain_ota2 (dB) | 46 | 49.403 | fast_hot, PH1 | met |
+| pm_ota2 (deg) | 55 | 63.526 | tt, PH1 | met |
+| cm_pm_ota2 (deg) | 55 | 100.597 | tt, PH2 | met |
+| pm_ota1_mismatch, project row, 8 samples (deg) | 55 | 43.288 | tt, PH1, sample 6 | open |
+| cm_error_ota1 / cm_error_ota2, project rows (mV) | 20 | 12.383 / 12.542 | fast_hot, PH1 | met |
+| cm_crossover_ota1, project row (MHz) | 5 | 5.935 | slow_hot, PH2 | met |
 | vcmi_margin_tail / vcmi_margin_input, project rows (mV) | 100 | 242.87 / 270.69 | slow_cold | met |
-| vcmi_recovery, project row (ns) | 30 | 23.762 | slow_hot | met |
+| vcmi_recovery, project row (ns) | 30 | 23.662 | slow_hot | met |
 | clock_node_low / clock_node_high, project rows (V) | -0.05 / 0.05 | -0.039 / 0.047 | slow_cold | met |
 | bs_after_clk_fall, project row (ns) | 0 | 0.9365 | fast_hot | met |
 | bs_capture_margin, project row (ns) | 40 | 80.931 | slow_cold | met |
-| pm_ota1_ph2, ota1 alone, extracted (deg) | 55 | 61.905 | tt | met |
+| pm_ota1_ph2, ota1 alone, extracted (deg) | 55 | 61.819 | tt | met |
 
-The sndr row misses at three corners (75.3 to 79.1 dB, and 80.1 dB at
-slow_cold). The model's noise
+The sndr row misses at every corner (75.6 to 79.8 dB). The model's noise
 shares show the cause: ota1's .noise estimate of 15.7 to 21.9 uVrms in
 band against the 5 uVrms that the noise budget allows it (row noise), and
-at slow_hot also ota1's slewing in its window (78.4 dB without noise, row
+at slow_hot also ota1's slewing in its window (78.8 dB without noise, row
 settling). The loop filter alone, with the drawn capacitor ratios and ideal
 OTAs, gives 87.9 to 88.2 dB (row loop_sndr). The model's SNDR at fast_hot
-over noise seeds 1 to 10 spans 77.02 to 78.28 dB (`make seeds`, run on
-commit bdf3386 on 24 December 2026, all ten below 80 dB).
+over noise seeds 1 to 10 spans 77.01 to 78.31 dB (`make seeds`, run in the
+same clone of commit 090d421 on 24 December 2026, all ten below 80 dB).
 
-In the same run the planted faults ota1_compensation_halved (pm_ota1 37.32
-degrees at tt) and model_resonator_oversized (a resonator capacitor of nine
-times its size, loop_sndr 65.72 dB at slow_hot) were caught, and in the
-ota1 configuration ota1_missing_top_via was caught by LVS.
-ota1_shunt_starves_mirror was not: it lowers gain_ota1 to 41.5 dB at
-slow_cold, but its slow_hot runs are voided by the loop bench's 20 mV
-output check, and it stands in signoff/pending as a miss.
+The startup row is met at every corner since the CMFB sources of both OTAs
+went in (commit 37cec05). From every node at zero, both integrator output
+common modes hold within 30 mV of VCM from 3.18 to 3.34 us, and the bit
+stream toggles from 3.18 to 3.60 us, the figure of the row. In the same run
+all three planted faults of the modulator were caught:
+ota1_shunt_starves_mirror (gain_ota1 26.74 dB at slow_cold),
+ota1_compensation_halved (pm_ota1 37.06 degrees at tt) and
+model_resonator_oversized (a resonator capacitor of nine times its size,
+loop_sndr 65.72 dB at slow_hot). In the ota1 configuration
+ota1_missing_top_via was caught by LVS.
 
 The logic that acts during a conversion is in transistors (section 4). The
 whole-modulator points of this run, the review findings with their runs
@@ -164,36 +167,35 @@ and no OpenROAD flow.
 
 ## 5. Run time
 
-The whole .ci/run of commit 71fa16f in a clean clone with an empty HOME, with
-the lock folder beside it as in CI, took 1,640 s (27.3 minutes) of wall time
-on eight cores on 24 December 2026, with 179.5 minutes of user and 0.6
-minutes of system CPU time (180.1 CPU-minutes), measured with `time`, and
-ended with exit 0. Its figures are those of the run of bdf3386 in section 3,
-as that commit and 71fa16f carry the same circuits and benches. The spec
-check of the modulator took 1,516 s. In the run of 759662f, from the times
-of its run folders (each run on one thread, with the cores shared), the
-eleven 576-cycle modulator runs (each with the model's block decks on its
-input) took about 146 minutes, the eight settling runs 21, the four
-power-up runs 13 and every other bench about 7. On a machine with two cores
-the same run should take about 90 minutes, half its CPU time, inside the
-120-minute limit (estimated, not run on two cores). On eight cores it is
-inside 45 minutes and above the 30-minute aim.
+The whole .ci/run of commit 090d421 in a clean clone with an empty HOME,
+with the lock folder beside it as in CI, took 1,754 s (29.2 minutes) of wall
+time on eight cores on 24 December 2026, with 191.7 minutes of user and 0.7
+minutes of system CPU time (192.4 CPU-minutes), measured with `time`, and
+ended with exit 0. Its figures are those of section 3. The spec check of
+the modulator took 1,596 s. From the times of its run folders (each run on
+one thread, with the cores shared), the eleven 544-cycle modulator runs
+(each with the model's block decks on its input) took 149.6 minutes (748 to
+890 s each), the eight settling runs 16.0, the four power-up runs 14.0 and
+every other step about 13. On a machine with two cores the same run should
+take about 96 minutes, half its CPU time, inside the 120-minute limit
+(estimated, not run on two cores). On eight cores it is inside 45 minutes
+and above the 30-minute aim.
 
-The CPU time has risen from 162.9 minutes in the run of commit c5d4cdc,
-through 172.4 (33f24ea), 178.3 (bdf3386, with other work on the machine)
-and 191.0 (759662f), and read 183.9 (fcc821e) and 180.1 here, 20 minutes
-under the 200 that the two-core limit allows. These last three have the same
-decks, so runs of the same decks differ by up to 11 CPU-minutes. The held integrating phase of the
-settling bench adds an estimated 2 minutes (400 ns on 4.2 us of simulated
-time in each of its eight runs). The whole-circuit decks have not changed
-since c5d4cdc, and the cause of the rest of the rise was not found, so the
-next change that adds
-simulation must buy its time back first. The run of commit 8b637bb, with a
-looser truncation-error check in the whole-circuit decks, took 16.2 minutes
-and 112.4 CPU-minutes, but stirred the output common modes (design notes,
-"Common modes stirred by a loose truncation-error check"). The landed first
-cut took 68 minutes on eight cores, and 83 minutes with 523 CPU-minutes in
-a clean rerun (design review, finding H4).
+The CPU time read 162.9 minutes in the run of commit c5d4cdc, 172.4
+(33f24ea), 178.3 (bdf3386, with other work on the machine), 191.0
+(759662f), 183.9 (fcc821e) and 180.1 (71fa16f), and runs of the same decks
+have differed by up to 11 CPU-minutes. The CMFB sources of commit 37cec05
+raised it to 211.8, over the 200 that the two-core limit allows. Four cuts
+bought it back (design notes, "CI time of the changed CMFB"): the settling
+deck's steps capped at 1 ns instead of 0.2 ns, 32 settling cycles instead
+of 64 in the modulator runs, trtol = 10 instead of ngspice's 7 in the
+modulator deck, and a power-up run of 21 us instead of 25. The run of
+a2e69c0, with the first two, read 210.8, and this run, with all four,
+192.4. The margin of 7.6 CPU-minutes is smaller than the spread between
+runs of the same decks, so the next change that adds simulation must buy
+its time back first. The landed first cut took 68 minutes on eight cores,
+and 83 minutes with 523 CPU-minutes in a clean rerun (design review,
+finding H4).
 
 The whole-circuit benches start every node at zero and ramp the supply and
 sources in 0.5 us (2 us in the startup bench), because the operating point
@@ -201,10 +203,12 @@ of the switched-capacitor circuit does not converge. They run trapezoidal
 integration at reltol = 1e-3 with KLU and a time step of at most 10 ns, and
 simulate ota1 from its extraction with the fingers of each device merged.
 Both together make a run about 2.5 times faster than the gear integration
-with a 2 ns cap on Magic's netlist that the first cut used. A looser
-truncation-error check was faster again but stirred the output common modes
-(design notes, "CI time" and "Common modes stirred by a loose
-truncation-error check"). Each input pin carries 1 pF of pad and board
+with a 2 ns cap on Magic's netlist that the first cut used. The modulator
+deck runs trtol = 10, which kept the bit-stream means within one bit of
+ngspice's default of 7 at five points compared, and the power-up deck keeps
+7. trtol = 20 was faster again but stirred the output common modes (design
+notes, "CI time", "Common modes stirred by a loose truncation-error check"
+and "CI time of the changed CMFB"). Each input pin carries 1 pF of pad and board
 capacitance beside its 100 Ohm source.
 
 These two benches are command benches (benches/modulator.py and
