@@ -786,6 +786,50 @@ the peak (3.74 for ota1), so they stay at full size. Settling did not move
 (87.6 and 116.6 ns at tt and slow_hot on the schematic, against 88.1 and
 116.0 before).
 
+2.17 VCMI replica scaled down
+-----------------------------
+The VCMI replica draws 59.8 uA at tt (XMXS, 25 tail units), about as much
+as the ota1 tail, although VCMI needs only the two current densities. Its
+source resistance is the 1/gm of the mirror-diode replica XMXA plus that of
+the input-device replica XMXP, and with the 3 pF of decoupling it sets the
+vcmi_recovery row, whose worst figure is 23.66 ns at slow_hot against 30.
+XMXA runs at a gm/ID of about 7 and XMXP at about 18 at slow_hot, so a
+microampere taken from the XMXA branch raises the resistance less (about
+93 Ohm against 159). Four trials were run with the vcmi bench at the four
+corners (`signoff sim`, 24 December 2026, ota1 extracted), XMXA narrowed
+with XMXS to keep its density:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Replica current at tt (uA)
+     - vcmi_recovery at slow_hot (ns)
+   * - XMXS 25 units, XMXA 1 um (cells)
+     - 59.8
+     - 23.66
+   * - XMXS 22 units, XMXA 0.83 um
+     - 52.6
+     - 26.19
+   * - XMXS 21 units, XMXA 0.77 um
+     - 50.2
+     - 27.30
+   * - XMXS 23 units, XMN3 14 uA, XMXP narrowed
+     - 55.0
+     - 26.49
+   * - XMXS 19 units, XMXA 0.70 um, XMN3 16 uA
+     - 45.4
+     - 29.93
+
+The 21-unit trial kept both margins within 5 mV of the cells (238 and
+275 mV at slow_cold) and met the three vcmi rows at the five crossings too
+(24.95 ns worst there, ota1 on its schematic), but it saves only 9.6 uA,
+12 uW, and leaves 2.7 ns of the
+recovery row's margin in place of 6.3. About 45 uA is the floor for 30 ns
+with this decoupling. The cells keep 25 units until the changed core can
+use the current, and a larger scale-down needs a VCMI source whose
+resistance does not rise with the replica's current.
+
 3. Clocks, comparator and DAC driver
 ====================================
 
@@ -1410,3 +1454,22 @@ copying VCMI, which had read -64 uV at tt), and the
 model's mean stays at 0.5 for any input shift within 0.1% FS, where the
 transistors' one bit would need a shift of 0.2 to 0.4% FS. The source of
 that bit was not found. model_agreement is met, one bit inside 0.5% FS.
+
+5.3 Bit counts under small changes of the error control
+-------------------------------------------------------
+One bit of the 512-cycle record moves the mean by 0.39% FS, so
+model_agreement (0.5% FS) fails if the transistors and the model differ by
+two bits. To see how far the transistors' count moves with the arithmetic,
+the modulator decks of the sign-off run of 090d421 were run again by hand
+with ngspice on 24 December 2026, each with one option changed a little:
+trtol = 9.9, 10.1 or 7 and reltol = 1.001e-3 at slow_cold, -0.5 FS;
+trtol = 9.9 and 10.1 at slow_cold, +0.5 FS; trtol = 10.1 at ±0.5 FS at
+tt, slow_hot and fast_hot; and reltol = 1.001e-3 at tt, ±0.25 FS. All 14
+runs completed. Their counts of ones over the sign-off record differ from
+the ideal by one bit in three runs (127 of an ideal 128 once, 385 of 384
+twice, all at slow_cold) and by none in the other eleven. Over the
+records that start after 16, 24 and 32 settling cycles of these runs and
+of the eleven sign-off points, every count is within one bit of the
+ideal. The model gave exactly the input at all eleven sign-off points, so
+the row held by one bit at worst in every case run. A two-bit difference
+was not seen, but these runs do not bound it.

@@ -1250,8 +1250,13 @@ and the first cut's figures stand in signoff/pending.
      - Open. Scaling it by four raises VCMI's source resistance about
        4.5 times (3 pF then recovers from a switch kick in about 80 ns
        instead of 18 ns), so it is to be done with the changed core, whose
-       input devices set the density it copies.
-     - The vcmi margin rows and the power row, once changed.
+       input devices set the density it copies. Four trials of a smaller
+       scale-down (design notes, "VCMI replica scaled down") put the floor
+       for the 30 ns recovery row near 45 uA. The trial at 50.2 uA read
+       27.3 ns at slow_hot against 23.7 and saves only 12 uW, so the
+       cells keep their 25 tail units.
+     - The vcmi rows at the four corners and five crossings in the trials
+       (signoff sim, 24 December 2026); the power row, once changed.
    * - H7
      - The startup bench exited with no figure when a common mode never
        settled, so the row read "no value" instead of a failing figure.
