@@ -830,6 +830,40 @@ with this decoupling. The cells keep 25 units until the changed core can
 use the current, and a larger scale-down needs a VCMI source whose
 resistance does not rise with the replica's current.
 
+2.18 ota2's rest level at the fast, hot, low-supply crossing
+------------------------------------------------------------
+At the crossing fast and hot at 1.08 V, ota2's output common mode sits
+25.8 mV below VCM, so loop2 gives no figure there (design review, section
+3). The DC currents there show the cause. The replicas that set VBC have
+their drains at VBC (0.10 to 0.31 V over corners) instead of at VCM, so the
+short pull-down replica carries only 57 to 99% of its share and the
+one-device source replica (0.17 um wide) 77 to 153%. As the excess is a
+small difference of large currents, the replicas' excess is 1.1 to 2.5
+times the real one, and the rest diode can centre it at one supply only.
+
+A trial summed the replicas at a node held at VCM by a PMOS level shifter
+copied from the VCM pin, with the pull-down replica as 2 of the 19
+pull-down fingers, the pull-up replica trimmed to the same ratio, the
+source replica as five source units in series, and a sink at that node
+at the CMFB devices' drain voltage feeding a small rest diode. On the loop
+and slew benches (`signoff sim`, 24 December 2026) the output common mode
+then spans -3.1 to +4.7 mV over the four corners and five crossings
+(+0.1 mV at the crossing), and gain, phase margin and slew ratio moved by
+less than 0.15 dB, 0.2 degrees and 0.07. It was not taken into the cells,
+for three reasons:
+
+- The power-up bench with the trial (`signoff sim`, same day) settles
+  later at every corner (4.26, 5.10 and 5.76 us at tt, slow_cold and
+  slow_hot, against 3.18 to 3.60) and at fast_hot gives 21 us, the run's
+  length, since a common mode leaves its band at 20.7 us.
+- VBC's source resistance rises about four times, and the shifter's local
+  loop peaks by up to 1.6 times near 12 to 25 MHz.
+- Over 8 mismatch samples at the crossing, three read a common-mode phase
+  of -436 degrees at crossover and a gain of 43.7 dB in PH1, which was not
+  traced.
+
+The crossing stays listed in the design review.
+
 3. Clocks, comparator and DAC driver
 ====================================
 

@@ -572,7 +572,10 @@ set VBC see the pull-up's excess as a small difference of two large
 currents once the pull-down is near the pull-up, and the hot, low-supply
 crossing moves it most. ota1 reads 19.6 mV there, within its 20 mV by
 0.4 mV. The ota2 figures at fast_cold_high other than the margin were read
-before the compensation change.
+before the compensation change. A VBC replica held at VCM centred ota2's
+common mode at every corner and crossing, but slowed the power-up run and
+lost it at fast_hot, so it is not in the cells (design notes, "ota2's rest
+level at the fast, hot, low-supply crossing").
 
 4. Whole-circuit runs with the restart library
 ==============================================
