@@ -817,15 +817,14 @@ with XMXS to keep its density:
    * - XMXS 23 units, XMN3 14 uA, XMXP narrowed
      - 55.0
      - 26.49
-   * - XMXS 19 units, XMXA 0.70 um, XMN3 16 uA
+   * - XMXS 19 units, XMXA 0.70 um, XMN3 16 uA, XMXP narrowed
      - 45.4
      - 29.93
 
 The 21-unit trial kept both margins within 5 mV of the cells (238 and
 275 mV at slow_cold) and met the three vcmi rows at the five crossings too
 (24.95 ns worst there, ota1 on its schematic), but it saves only 9.6 uA,
-12 uW, and leaves 2.7 ns of the
-recovery row's margin in place of 6.3. About 45 uA is the floor for 30 ns
+12 uW, and leaves 2.7 ns of the recovery row's margin in place of 6.3. About 45 uA is the floor for 30 ns
 with this decoupling. The cells keep 25 units until the changed core can
 use the current, and a larger scale-down needs a VCMI source whose
 resistance does not rise with the replica's current.
@@ -859,8 +858,8 @@ for three reasons:
 - VBC's source resistance rises about four times, and the shifter's local
   loop peaks by up to 1.6 times near 12 to 25 MHz.
 - Over 8 mismatch samples at the crossing, three read a common-mode phase
-  of -436 degrees at crossover and a gain of 43.7 dB in PH1, which was not
-  traced.
+  of -436 degrees at crossover in PH1, with gains down to 43.7 dB, which
+  was not traced.
 
 The crossing stays listed in the design review.
 

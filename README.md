@@ -208,8 +208,8 @@ deck runs trtol = 10, which kept the bit-stream means within one bit of
 ngspice's default of 7 at five points compared, and the power-up deck keeps
 7. trtol = 20 was faster again but stirred the output common modes (design
 notes, "CI time", "Common modes stirred by a loose truncation-error check"
-and "CI time of the changed CMFB"). Each input pin carries 1 pF of pad and board
-capacitance beside its 100 Ohm source.
+and "CI time of the changed CMFB"). Each input pin carries 1 pF of pad and
+board capacitance beside its 100 Ohm source.
 
 These two benches are command benches (benches/modulator.py and
 benches/startup.py) that fill a plain deck (benches/modulator_deck.sp,
